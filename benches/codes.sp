@@ -1,0 +1,46 @@
+* Dertic codes 1 to 32: trim search, then every code rising and falling
+.include benches/fixture.inc
+
+.control
+save v(avdd) v(pulse)
+let run_length = 20u
+let max_step = 1n
+source benches/start.ctl
+source benches/wake.ctl
+source benches/search.ctl
+
+let code_setup = 20n
+let low_time = 40n
+let release_after = 40n
+let set_max = 1u
+let error_pct = 0
+let worst_code = 0
+let missing = 0
+let order = 0
+while order < 64
+  if order < 32
+    let code_value = order + 1
+  else
+    let code_value = 64 - order
+  end
+  source benches/fire.ctl
+  if pulse_width > 0
+    let code_error = abs(pulse_width * code_value / 500n - 1) * 100
+    if code_error > error_pct
+      let error_pct = code_error
+      let worst_code = code_value
+    end
+  else
+    let missing = missing + 1
+  end
+  let order = order + 1
+end
+
+let trim = search_trim
+if missing = 0
+  print trim worst_code error_pct
+else
+  echo "codes: $&missing pulses missing"
+end
+.endc
+.end

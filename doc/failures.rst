@@ -1,0 +1,101 @@
+Design failures
+===============
+
+Each entry is a failure met while building the generator, with its cause and
+the fix that went in. Figures name the run that showed them; all are schematic
+simulations.
+
+Steering enable inverted
+------------------------
+The first whole-generator run at tt (``function``) never saw the timing node
+move: the pulse rose and timed out after 1 us. The enable of the steering
+block was built as a NOR of set_b and stop followed by an inverter, which gives
+set_b OR stop, so every bit stayed on the dump while Set was high. The NOR now
+drives the enable line directly, sized for the ten NAND inputs.
+
+Stop times lost to rounding
+---------------------------
+The bench scripts stop the transient at set times to move Set, trim and code.
+ngspice takes the stop time as text of five significant digits and compares it
+with ``=``, so a stop could round into the past and the run went on to its
+end. Stops now use ``>=`` with the time rounded up to the printed step
+(``benches/advance.ctl``).
+
+Timestep too small at logic edges
+---------------------------------
+After the steering block gained its pd input, ``function`` at tt stopped with
+"timestep too small, trouble with node pd" right after a level source stepped.
+The bench sources stepped in zero time straight into the kit buffers. Each
+level source now reaches its buffer through 10 kOhm and 10 fF, which gives a
+0.1 ns edge at the buffer input.
+
+Comparator too slow for short codes
+-----------------------------------
+The first comparator (PMOS pair into a mirror load, clamped first-stage
+output, inverter stages) took 723 ps at code 32 and 1105 ps at code 8 from the
+crossing to stop in ``comparator_delay`` at tt, and about 850 ps net at code 32
+at the slow corners. The pair integrates the ramp's current imbalance on the
+first-stage output, so the delay grows as one over the square root of the
+slope and the trim cannot remove it. In the whole generator this made code 8
+2.3% long and code 32 9.3% long at mid-scale trim (``function``, tt).
+
+Supply current over the limit
+-----------------------------
+``supply`` at tt printed 559 uA against the 500 uA limit. The bias block drew
+about 223 uA from avdd at trim 32 (a 100 uA line diode, a boost reference
+that never switched off, and generous cascode and bits 6 to 9 generators), and
+more at trim 63, where the line current scales with the trim.
+
+Power-down leakage of the DAC
+-----------------------------
+The bias and DAC bench at ff_hot drew 6.6 uA in power-down, 4.1 uA of it
+subthreshold leakage of the DAC bits (bit 9 alone 2.2 uA) through dump
+switches that stayed on. The steering block now opens both switches of every
+bit in power-down, so the idle DAC drains float.
+
+Cascoded trim legs did nothing at the slow corners
+--------------------------------------------------
+With a cascode on every trim leg, the PMOS trim reference at 1.08 V and ss
+sat near 0.45 V, too low for the legs, and the trim had no effect at ss_cold
+and ss_hot. The legs now run without cascodes. Their drain error is common to
+every code, so the trim removes it.
+
+Bits 6 to 9 ratio over corners
+------------------------------
+Feeding the bits 6 to 9 line from the trimmed PMOS reference moved the ratio
+of bit 6 to 64 times bit 0 by 24% over corners, because the short line diode
+tracked the long bit sources only loosely. That line is now fed from a
+replica of four bit-0 units on the bits 0 to 5 gate line, and the ratio holds
+within -1.9% to +0.7%.
+
+Pulses long in proportion to the code
+-------------------------------------
+With the faster comparator, ``function`` at tt still gave code 32 5.6% long
+and code 8 1.3% long. Probing the bit currents showed bit 5 losing 12% of its
+current over the last 0.2 V of the code-32 ramp. Two things combine there.
+The bit sources sit near the edge of saturation, so a few millivolts lost on
+their drains cost percent of current, and the selected bits' drains follow
+the node down once the node switch leaves saturation, dragging the cascode
+line (vc_lo) with them through the cascodes' gate-drain capacitance. The
+drains' own capacitance also feeds the bit over that part of the ramp. All of
+it scales with the code, so the trim cannot take it out. The cascodes are now
+1u by 1u for each LSB in 1u fingers that share drains (4u by 1u before), the
+node switches run at about 30 uA/um, and vc_lo carries 5 pF of decoupling.
+Code 32 then came to 2.1% at mid-scale trim.
+
+Latch flipped by a long time step
+---------------------------------
+At a maximum time step of 20 ns the stop latch sometimes flipped within one
+0.4 ns step while the comparator had not decided, cutting code 1 short by up
+to 4% and code 8 by 5%, and the results moved with the step size. At 2 ns and
+below the widths agree to within 0.01%. Every bench now runs with a 1 ns
+maximum step. The wake bench starts its power-down as a second transient from
+the DC state, because a literal 1 ms at that step costs about 70 CPU-minutes.
+
+Timestep too small at the reference node
+----------------------------------------
+Several runs (``function`` at ss_hot, ``codes`` at ff_hot and tt) stopped
+with "timestep too small, trouble with node iref" at a comparator decision.
+ngspice's default gmin on the tiny reference and trim-leg currents is the
+cause as far as we can tell: with gmin at 1e-13 and rshunt at 1e12 Ohm (1 pA
+per node) every one of them ran through, and the widths moved by under 0.05%.

@@ -1,0 +1,199 @@
+* Dertic bias: reference mirror, trim, DAC gate and cascode lines, comparator bias
+
+.subckt bias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd avss
+
+* DAC scale. Both PMOS references (line and boost) take this width and the
+* feeds mirror them with 2u/0.5u fingers, so I_lsb goes as 1/wscale
+* (12.8u gives 1.85 uA at trim 32, tt).
+.param wscale=12.8u
+
+* control inverters
+xpdn pd_b pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+xpdp pd_b pd avdd avdd sg13_lv_pmos w=1u l=0.13u
+xbon boost_b boost avss avss sg13_lv_nmos w=0.5u l=0.13u
+xbop boost_b boost avdd avdd sg13_lv_pmos w=1u l=0.13u
+
+* Common source of the reference diode, every leg and the vbp mirror, opened
+* in power-down so the stack cuts the leg leakage. All of them sit on sref,
+* so its drop (about 5 mV at 115 uA) cancels in every ratio.
+xsref sref pd_b avss avss sg13_lv_nmos w=20u l=0.13u
+
+* reference diode, stacked
+* 400 trim units of 0.125 uA in 50 uA, 0.25 uA/um at l=2u puts it near gm/ID 20.
+* l=2u rather than 4u halves the area that iref charges at wake.
+xmr vg_ref vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=400
+* Stack device, a sixteenth of the diode. It keeps the iref node small, and
+* in power-down it is the path by which sref leaks to the grounded iref pin.
+xmrc iref iref vg_ref avss sg13_lv_nmos w=0.5u l=2u m=25
+
+* trim legs into vp_t, off while their bit is low
+* The legs carry no cascode. At 1.08 V and ss the PMOS references sit near
+* 0.45 V, too low for a cascoded leg, and a leg drain within 0.2 V of the
+* diode's costs only a common error that the trim removes.
+* Units of 0.125 uA, base 114 plus 1 to 32, so I_t = 0.125 uA x (114 + trim).
+* The bits follow the line current with an exponent near 0.88 (their l=16u
+* against the line diode's l=4u), and a base of 114 keeps the step at trim 0
+* near 1/128 with the range near +25% / -16% of width.
+xlb vp_t vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=114
+xl0 t0 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=1
+xl0on vp_t trim0 t0 avss sg13_lv_nmos w=1u l=0.13u
+xl1 t1 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=2
+xl1on vp_t trim1 t1 avss sg13_lv_nmos w=1u l=0.13u
+xl2 t2 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=4
+xl2on vp_t trim2 t2 avss sg13_lv_nmos w=1u l=0.13u
+xl3 t3 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=8
+xl3on vp_t trim3 t3 avss sg13_lv_nmos w=1u l=0.13u
+xl4 t4 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=16
+xl4on vp_t trim4 t4 avss sg13_lv_nmos w=1u l=0.13u
+xl5 t5 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=32
+xl5on vp_t trim5 t5 avss sg13_lv_nmos w=1u l=0.13u
+
+* trimmed PMOS reference, about 22 uA at trim 32
+xpt vp_t vp_t avdd avdd sg13_lv_pmos w={wscale} l=0.5u
+
+* Boost legs, the same set on a gate node of their own. The gate node follows
+* vg_ref only while boost is high and sits at avss otherwise, so the boost
+* reference draws nothing between boosts. Closing it dips vg_ref for about
+* 20 ns at the start of each boost, which the boost itself then settles.
+xkgn vg_ref boost vg_bl avss sg13_lv_nmos w=2u l=0.13u
+xkgp vg_ref boost_b vg_bl avdd sg13_lv_pmos w=2u l=0.13u
+xkpd vg_bl boost_b avss avss sg13_lv_nmos w=0.3u l=2u
+xkb vp_b vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=114
+xk0 tb0 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=1
+xk0on vp_b trim0 tb0 avss sg13_lv_nmos w=1u l=0.13u
+xk1 tb1 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=2
+xk1on vp_b trim1 tb1 avss sg13_lv_nmos w=1u l=0.13u
+xk2 tb2 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=4
+xk2on vp_b trim2 tb2 avss sg13_lv_nmos w=1u l=0.13u
+xk3 tb3 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=8
+xk3on vp_b trim3 tb3 avss sg13_lv_nmos w=1u l=0.13u
+xk4 tb4 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=16
+xk4on vp_b trim4 tb4 avss sg13_lv_nmos w=1u l=0.13u
+xk5 tb5 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=32
+xk5on vp_b trim5 tb5 avss sg13_lv_nmos w=1u l=0.13u
+xpbr vp_b vp_b avdd avdd sg13_lv_pmos w={wscale} l=0.5u
+
+* bits 0 to 5 line, about 60 uA at trim 32 (1.15 uA/um at l=4u, gm/ID near 11)
+* The diode has no cascode, so its boost copy can match it exactly and no
+* switched cascode gate sits on vc_lo. Its Vds error against the bits is
+* common to every code.
+xfl fl_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=15
+* always on, a fourteenth of the boost switch, so both feeds see the same
+* drop (l=0.25u because the 420u copy feed leaks through it in power-down)
+xsfl vg_lo avdd fl_lo avss sg13_lv_nmos w=11.4u l=0.25u
+xdl vg_lo vg_lo avss avss sg13_lv_nmos w=4u l=4u m=13
+
+* boost copy, fourteen times the diode and its feed
+xfb fb_lo vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=210
+xsfb vgb_lo feed_on fb_lo avss sg13_lv_nmos w=160u l=0.25u
+xdb vgb_lo vgb_lo avss avss sg13_lv_nmos w=4u l=4u m=182
+xbgn vg_lo tg vgb_lo avss sg13_lv_nmos w=16u l=0.13u
+xbgp vg_lo tg_b vgb_lo avdd sg13_lv_pmos w=16u l=0.13u
+
+* The gate to the line closes about 15 ns after boost rises, so the copy
+* first charges on its own feed. It opens with boost falling.
+xdlp bdly boost_b avdd avdd sg13_lv_pmos w=0.2u l=4u
+xdln bdly boost_b avss avss sg13_lv_nmos w=0.5u l=0.13u
+xdlcap avss bdly avss avss sg13_lv_nmos w=2u l=2u
+xtgpa tg_b boost avdd avdd sg13_lv_pmos w=1u l=0.13u
+xtgpb tg_b bdly avdd avdd sg13_lv_pmos w=1u l=0.13u
+xtgna tg_b boost tgm avss sg13_lv_nmos w=1u l=0.13u
+xtgnb tgm bdly avss avss sg13_lv_nmos w=1u l=0.13u
+xtgin tg tg_b avss avss sg13_lv_nmos w=1u l=0.13u
+xtgip tg tg_b avdd avdd sg13_lv_pmos w=2u l=0.13u
+
+* The copy feed closes with boost but opens only after the gate to the line
+* has opened (boost or tg), so the copy never sinks from the line unfed.
+xfona feed_on_b boost avss avss sg13_lv_nmos w=0.5u l=0.13u
+xfonb feed_on_b tg avss avss sg13_lv_nmos w=0.5u l=0.13u
+xfopa fon_m boost avdd avdd sg13_lv_pmos w=2u l=0.13u
+xfopb feed_on_b tg fon_m avdd sg13_lv_pmos w=2u l=0.13u
+xfoin feed_on feed_on_b avss avss sg13_lv_nmos w=2u l=0.13u
+xfoip feed_on feed_on_b avdd avdd sg13_lv_pmos w=4u l=0.13u
+
+* Weak pull-down on the copy gate. It overlaps the gate opening for a moment
+* at each release, so a strong one would pull charge off the line.
+xbpd vgb_lo boost_b avss avss sg13_lv_nmos w=0.3u l=1u
+
+* cascode line, bits 0 to 5: self-cascode, top at the bit cascode density,
+* bottom in triode holding the bit sources at 0.2 to 0.27 V, where a drain at
+* 0.31 V still leaves source and cascode saturated (one 4 uA finger)
+xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=1
+xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=2.2u l=1u
+xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=0.7u l=2u
+
+* vc_lo decoupling, 5 pF. The bit sources sit close to the edge of
+* saturation, and the drains of the selected bits drag the line through the
+* cascodes' gate-drain capacitance as they follow the node down.
+xcvl vc_lo avss cap_cmim w=58u l=58u
+
+* Boost copy of the vc_lo self-cascode at eight times the current. At wake
+* the bit sources jump and drag vc_lo through the cascode gates, and the
+* 4 uA feed alone needs some 200 ns to pull it back.
+xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=8
+xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=4u l=0.13u
+xvbt vcb vcb zc_b avss sg13_lv_nmos w=2.2u l=1u m=8
+xvbb zc_b vcb avss avss sg13_lv_nmos w=0.7u l=2u m=8
+xcbn vc_lo tg vcb avss sg13_lv_nmos w=4u l=0.13u
+xcbp vc_lo tg_b vcb avdd sg13_lv_pmos w=4u l=0.13u
+xcbpd vcb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
+
+* Bits 6 to 9 line. A replica of one bit-0 unit on vg_lo feeds it, so the
+* ratio of bit 6 to bit 0 keeps the same geometry on both sides and holds
+* over corners. Feeding it from vp_t instead moved that ratio by 24%,
+* because the short line diode tracks the 16u bits only loosely.
+xrep rp vg_lo avss avss sg13_lv_nmos w=5u l=16u
+xrepc vp_h vc_lo rp avss sg13_lv_nmos w=1u l=1u
+xph vp_h vp_h avdd avdd sg13_lv_pmos w=4u l=2u
+xfh vg_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=4
+
+* Line diode, 4 LSB. Its widths were set in simulation for bits 6 to 9 to
+* give 960 LSB at tt, because below about 4u the narrow-width effect moves
+* the ratio far from the area scaling of the bit fingers.
+xdhc vg_hi vc_hi xd_hi avss sg13_lv_nmos w=6.6u l=0.5u
+xdh xd_hi vg_hi avss avss sg13_lv_nmos w=3.3u l=2u
+
+* cascode line, bits 6 to 9, 1 LSB
+xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u
+xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=1.1u l=0.5u
+xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=6.4u
+
+* Boost help for the bits 6 to 9 lines, eight times their feeds, each with
+* a copy of its diode so the levels hold. On their own feeds of a few uA
+* these lines need about a microsecond to come up from power-down.
+xfhb fhb vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=32
+xsfhb vg_hi boost fhb avss sg13_lv_nmos w=2u l=0.13u
+xdhbc dhb vc_hi xd_hb avss sg13_lv_nmos w=6.6u l=0.5u m=8
+xdhb xd_hb vg_hi avss avss sg13_lv_nmos w=3.3u l=2u m=8
+xsdhb vg_hi boost dhb avss sg13_lv_nmos w=2u l=0.13u
+xfchb fchb vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=8
+xsfchb vc_hi boost_b fchb avdd sg13_lv_pmos w=2u l=0.13u
+xvhbt dchb vc_hi zc_hb avss sg13_lv_nmos w=1.1u l=0.5u m=8
+xvhbb zc_hb vc_hi avss avss sg13_lv_nmos w=0.5u l=6.4u m=8
+xschn vc_hi boost dchb avss sg13_lv_nmos w=2u l=0.13u
+xschp vc_hi boost_b dchb avdd sg13_lv_pmos w=2u l=0.13u
+
+* vc_hi decoupling: bit 9 draws about 1 pC when its cascode gate is switched on
+xcvh vc_hi avss cap_cmim w=80u l=80u
+
+* comparator bias, untrimmed 10 uA
+xlp vbp vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=72
+xpb vbp vbp avdd avdd sg13_lv_pmos w=2u l=1u
+
+* power-down clamps
+xpd1 iref pd avss avss sg13_lv_nmos w=1u l=0.13u
+* vg_ref goes to sref rather than avss. Held at avss it would let the wide
+* diode leak from the floating sref, which undoes the stack on the legs.
+xpd2 vg_ref pd sref avss sg13_lv_nmos w=1u l=0.13u
+xpd3 vp_t pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xpd10 vp_b boost avdd avdd sg13_lv_pmos w=1u l=0.13u
+xpd9 vp_h pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xpd4 vg_lo pd avss avss sg13_lv_nmos w=2u l=0.13u
+xpd5 vc_lo pd avss avss sg13_lv_nmos w=1u l=0.13u
+xpd6 vg_hi pd avss avss sg13_lv_nmos w=1u l=0.13u
+xpd7 vc_hi pd avss avss sg13_lv_nmos w=2u l=0.13u
+xpd8 vbp pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+
+* estimated wire load
+cw_vbp vbp avss 10f
+.ends bias

@@ -1,0 +1,67 @@
+* Dertic threshold comparator with stop latch
+
+.subckt comparator node vth vbp set pd stop avdd avss
+* tail, 6x the 10 uA bias diode (w=2u l=1u), 60 uA
+xmtail tail vbp avdd avdd sg13_lv_pmos w=12u l=1u
+
+* input pair, 15 uA/um at balance (gm/ID near 7.5): a narrow pair keeps
+* first small and makes the lead capacitor below worth more per fF
+xmin1 first node tail tail sg13_lv_pmos w=2u l=0.13u
+xmin2 mirror vth tail tail sg13_lv_pmos w=2u l=0.13u
+
+* mirror load at minimum length, 30 uA/um at balance, for the least
+* capacitance on first and mirror
+xmload1 mirror mirror avss avss sg13_lv_nmos w=1u l=0.13u
+xmload2 first mirror avss avss sg13_lv_nmos w=1u l=0.13u
+
+* While node is far above vth the follower holds first a Vgs below the
+* tail instead of letting the load pull it to avss.
+xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
+
+* Slope lead: node couples into the mirror diode, so the pair sees node
+* ahead of itself by about C/gm (0.4 ns at tt). The ramp has the same slope
+* for its whole length, so the lead is settled well before the crossing and
+* cancels most of the fixed lag of the stages below. 10u x 10u gives 150 fF,
+* which adds to the timing node.
+xclead node mirror cap_cmim w=10u l=10u
+
+* second stage compares first against a replica of the mirror voltage, so
+* it trips at the balance of the pair at every corner; 0.7x the load, about
+* 21 uA each side at balance
+xmref pgate mirror avss avss sg13_lv_nmos w=0.7u l=0.13u
+xmpdiode pgate pgate avdd avdd sg13_lv_pmos w=0.7u l=0.13u
+xmpout sense pgate avdd avdd sg13_lv_pmos w=0.7u l=0.13u
+xmgain sense first avss avss sg13_lv_nmos w=0.7u l=0.13u
+
+* buffers to the latch, fan-out about 3
+xmbuf1n sense_b sense avss avss sg13_lv_nmos w=0.3u l=0.13u
+xmbuf1p sense_b sense avdd avdd sg13_lv_pmos w=0.6u l=0.13u
+xmbuf2n decide sense_b avss avss sg13_lv_nmos w=1u l=0.13u
+xmbuf2p decide sense_b avdd avdd sg13_lv_pmos w=2u l=0.13u
+
+* Power-down clamps. sense needs none: with mirror at avss the PMOS mirror
+* leaks it to avdd, and a pull-down there would fight that leakage.
+xmpd1 mirror pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmpd2 first pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+
+* set inverter, fan-out about 5
+xmsetn set_b set avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmsetp set_b set avdd avdd sg13_lv_pmos w=1u l=0.13u
+
+* stop latch, stop = NOT(set_b OR (decide AND stop_b)). Set low clears it and
+* reset wins, the first low on decide while set is high holds it.
+* series pull-up at 4u each drives about 25 fF (pulse_nor, steering, wire)
+xmlatp1 pull set_b avdd avdd sg13_lv_pmos w=4u l=0.13u
+xmlatp2 stop decide pull avdd sg13_lv_pmos w=4u l=0.13u
+xmlatp3 stop stop_b pull avdd sg13_lv_pmos w=4u l=0.13u
+xmlatn1 stop set_b avss avss sg13_lv_nmos w=1u l=0.13u
+xmlatn2 stop decide hold avss sg13_lv_nmos w=1u l=0.13u
+xmlatn3 hold stop_b avss avss sg13_lv_nmos w=1u l=0.13u
+
+* latch feedback, minimum size
+xmfbn stop_b stop avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmfbp stop_b stop avdd avdd sg13_lv_pmos w=1u l=0.13u
+
+* estimated wire load, stop runs to pulse_nor and the steering block
+cwire stop avss 5f
+.ends comparator

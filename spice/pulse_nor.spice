@@ -1,0 +1,34 @@
+* Dertic output pulse gate
+
+.subckt pulse_nor set stop pulse avdd avss
+* Set path with a matched delay. The pulse rises from set through five
+* inverters, so it starts with the discharge (the steering enable and the
+* node switches take about 0.3 ns after set) and the comparator's remaining
+* lag is taken out of every code alike. The first four run at l=0.3u to stretch
+* their delay without the area of a longer chain.
+xmsd1n setd1 set avss avss sg13_lv_nmos w=0.5u l=0.3u
+xmsd1p setd1 set avdd avdd sg13_lv_pmos w=1u l=0.3u
+xmsd2n setd2 setd1 avss avss sg13_lv_nmos w=0.5u l=0.3u
+xmsd2p setd2 setd1 avdd avdd sg13_lv_pmos w=1u l=0.3u
+xmsd3n setd3 setd2 avss avss sg13_lv_nmos w=0.5u l=0.3u
+xmsd3p setd3 setd2 avdd avdd sg13_lv_pmos w=1u l=0.3u
+xmsd4n setd4 setd3 avss avss sg13_lv_nmos w=0.5u l=0.3u
+xmsd4p setd4 setd3 avdd avdd sg13_lv_pmos w=1u l=0.3u
+xmsetn set_b setd4 avss avss sg13_lv_nmos w=1u l=0.13u
+xmsetp set_b setd4 avdd avdd sg13_lv_pmos w=2u l=0.13u
+
+* NOR of set_b and stop, kept small so stop sees about 10 fF
+xmnorp1 norpull set_b avdd avdd sg13_lv_pmos w=4u l=0.13u
+xmnorp2 nor_out stop norpull avdd sg13_lv_pmos w=4u l=0.13u
+xmnorn1 nor_out set_b avss avss sg13_lv_nmos w=1u l=0.13u
+xmnorn2 nor_out stop avss avss sg13_lv_nmos w=1u l=0.13u
+
+* driver to the 200 fF switch gate, two inverters tapered by about 4
+xmdrv1n drive_b nor_out avss avss sg13_lv_nmos w=2u l=0.13u
+xmdrv1p drive_b nor_out avdd avdd sg13_lv_pmos w=4u l=0.13u
+xmdrv2n pulse drive_b avss avss sg13_lv_nmos w=8u l=0.13u
+xmdrv2p pulse drive_b avdd avdd sg13_lv_pmos w=16u l=0.13u
+
+* estimated wire load to the amplifier's switch
+cwire pulse avss 5f
+.ends pulse_nor
