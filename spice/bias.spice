@@ -117,23 +117,25 @@ xbpd vgb_lo boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 
 * cascode line, bits 0 to 5: self-cascode, top at the bit cascode density,
 * bottom in triode holding the bit sources at 0.2 to 0.27 V, where a drain at
-* 0.31 V still leaves source and cascode saturated (one 4 uA finger)
-xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=1
-xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=2.2u l=1u
-xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=0.7u l=2u
+* 0.31 V still leaves source and cascode saturated (two 4 uA fingers, so the
+* line recovers from the decoupling cap within the wake)
+xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=2
+xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=4.4u l=1u
+xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=1.4u l=2u
 
-* vc_lo decoupling, 5 pF. The bit sources sit close to the edge of
+* vc_lo decoupling, 2.5 pF. The bit sources sit close to the edge of
 * saturation, and the drains of the selected bits drag the line through the
 * cascodes' gate-drain capacitance as they follow the node down.
-xcvl vc_lo avss cap_cmim w=58u l=58u
+xcvl vc_lo avss cap_cmim w=41u l=41u
 
-* Boost copy of the vc_lo self-cascode at eight times the current. At wake
+* Boost copy of the vc_lo self-cascode at 32 times the current, so it also
+* charges the decoupling inside the boost. At wake
 * the bit sources jump and drag vc_lo through the cascode gates, and the
 * 4 uA feed alone needs some 200 ns to pull it back.
-xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=8
+xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=32
 xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=4u l=0.13u
-xvbt vcb vcb zc_b avss sg13_lv_nmos w=2.2u l=1u m=8
-xvbb zc_b vcb avss avss sg13_lv_nmos w=0.7u l=2u m=8
+xvbt vcb vcb zc_b avss sg13_lv_nmos w=2.2u l=1u m=32
+xvbb zc_b vcb avss avss sg13_lv_nmos w=0.7u l=2u m=32
 xcbn vc_lo tg vcb avss sg13_lv_nmos w=4u l=0.13u
 xcbp vc_lo tg_b vcb avdd sg13_lv_pmos w=4u l=0.13u
 xcbpd vcb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
