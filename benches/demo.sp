@@ -28,7 +28,6 @@ let t_next = time_now + 40n
 source benches/advance.ctl
 print trim w1_ns w4_ns w16_ns
 
-linearize
 wrdata pulses.txt v(set) v(xdut.xcore.node) v(xdut.xcore.vth) v(pulse)
 .endc
 .end

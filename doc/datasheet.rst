@@ -82,4 +82,12 @@ held high while calibration ends gives no pulse until its next rising edge.
 Results
 -------
 
-RESULTS_TABLE
+The figures of every specification row, at each corner, are in the results
+table of the README, from the last whole sign-off run. The block figures
+behind the design review are in ``doc/review_runs.rst``.
+
+.. figure:: pulses.png
+
+   Timing node, threshold, Set and output at typical after the trim search,
+   for codes 1, 4 and 16 (``make demo``, schematic, tt). The plot is made by
+   ``doc/plot_pulses.py`` from that run's waveform.

@@ -80,8 +80,19 @@ line (vc_lo) with them through the cascodes' gate-drain capacitance. The
 drains' own capacitance also feeds the bit over that part of the ramp. All of
 it scales with the code, so the trim cannot take it out. The cascodes are now
 1u by 1u for each LSB in 1u fingers that share drains (4u by 1u before), the
-node switches run at about 30 uA/um, and vc_lo carries 5 pF of decoupling.
-Code 32 then came to 2.1% at mid-scale trim.
+node switches run at about 30 uA/um, and vc_lo carries decoupling. Code 32
+then came to about 2% at mid-scale trim. The effect is still there, and it
+is why the mismatch row of codes 1 to 32 stays open.
+
+Decoupling slowed the cascode line
+----------------------------------
+The first vc_lo decoupling (5 pF, on a 4 uA generator with an 8-finger boost
+copy) left the bit-0 current 5% off at 300 ns after wake at ss_cold in
+``bias_wake``, and the boosted trim step in ``bias_trim`` took 497 ns to
+settle at ss_cold against the search's 500 ns wait. The decoupling is now
+2.5 pF, the generator runs two 4 uA fingers and the boost copy 32, which
+brought those to 0.46% and 228 ns, with code 32 at mid-scale trim moving from
+2.00% to 2.06% (``function``, tt).
 
 Latch flipped by a long time step
 ---------------------------------

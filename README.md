@@ -34,25 +34,28 @@ leaves saturation.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dertic.toml` on
-8 cores (21.5 minutes), on the schematic: no block is drawn yet, so nothing is
-from an extracted layout. The run ended `SIGNOFF OPEN`, with every row that
-still fails listed in `signoff/pending`.
+Every figure below comes from one whole `signoff run signoff/dertic.toml`,
+made by `.ci/run` on a clean clone with the circuits and benches as they are
+committed here. It ran on the schematic: no block is drawn yet, so nothing is
+from an extracted layout. It took 27 minutes on 8 cores while block runs
+shared the machine; an earlier whole run alone on the machine took
+27 minutes and 202 CPU-minutes. The run ended `SIGNOFF OPEN`, with every row
+that still fails listed in `signoff/pending`.
 
 | Row | Limit | Typical (tt) | Worst, at | Status | From |
 |---|---|---|---|---|---|
-| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 2.16% | 2.16%, tt | met | schematic |
-| function_corners: the same at every corner | at most 3% | 2.16% | 2.16%, tt | met | schematic |
-| code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 498.8 ns | 498.8 ns, tt | met on the schematic, extracted core pending | schematic |
-| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 2.47% | 2.81%, ff_hot | met | schematic |
-| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | | 3.86%, sample 2 | pending | schematic |
+| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 2.06% | 2.06%, tt | met | schematic |
+| function_corners: the same at every corner | at most 3% | 2.06% | 2.14%, ss_cold | met | schematic |
+| code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 499.2 ns | 501.0 ns, ss_cold | met on the schematic, extracted core pending | schematic |
+| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 2.66% | 2.91%, ff_hot | met | schematic |
+| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | | 3.93%, sample 2 | pending | schematic |
 | code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 0.64 ns | 0.38 ns, ff_hot | met on the schematic, extracted core pending | schematic |
 | code1023_swing: code-1023 peak | at least 90% | 101.6% | 101.2%, ff_hot | met on the schematic, extracted core pending | schematic |
-| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.031% | 0.114%, ss_cold | met | schematic |
-| wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.43% | 0.43%, tt | met | schematic |
-| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 414.5 uA | 414.5 uA, tt | met | schematic |
-| powerdown_current: power-down at ff_hot | at most 2 uA | | 1.36 uA, ff_hot | met | schematic |
-| jitter (stretch): code-1 jitter, estimate from .noise | at most 500 ps | 416 ps | 525 ps, ff_hot | missed, gates nothing | schematic |
+| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.018% | 0.037%, ss_hot | met | schematic |
+| wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.10% | 0.25%, ss_cold | met | schematic |
+| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 418.3 uA | 418.3 uA, tt | met | schematic |
+| powerdown_current: power-down at ff_hot | at most 2 uA | | 1.37 uA, ff_hot | met | schematic |
+| jitter (stretch): code-1 jitter, estimate from .noise | at most 500 ps | 413 ps | 523 ps, ff_hot | missed, gates nothing | schematic |
 | calibration_time, calibration_width, calibration_cosim | 8 us, 2.5%, 2.5% | | | pending (logic and model) | |
 | model_agreement, monotonic (stretch) | 1.5%, no reversal | | | pending (model) | |
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | pending (logic) | |
@@ -61,7 +64,7 @@ The project's own rows from the design review, in the same run:
 
 | Row | Limit | Typical (tt) | Worst, at | Status |
 |---|---|---|---|---|
-| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 266 ns | 382 ns, ss_hot | met |
+| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 248 ns | 317 ns, ss_hot | met |
 | idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.004% | 0.036%, ff_hot | met |
 
 The planted circuit fault (`tests/faults/dac_bit3_units.patch`, bit 3 of the
