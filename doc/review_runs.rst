@@ -208,4 +208,47 @@ high over the pulse. That margin and the spread are rows of the whole run.
 CPU time (finding 10)
 ---------------------
 
-TIMING
+``make timing`` runs each bench alone at tt, one after another, on an
+otherwise idle machine (one ngspice thread each). All benches use a 1 ns
+maximum step and chgtol of 1e-16, which the stop latch needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time (about)
+     - CPU time at tt
+   * - function
+     - 1.3 us
+     - 29 s
+   * - code1
+     - 7.6 us
+     - 101 s
+   * - codes
+     - 16 us
+     - 552 s
+   * - code1023
+     - 7.1 us
+     - 99 s
+   * - repeat
+     - 7.7 us
+     - 126 s
+   * - wake
+     - 8.4 us
+     - 112 s
+   * - supply
+     - 1.3 us
+     - 74 s
+   * - powerdown
+     - 2.7 us
+     - 40 s
+   * - jitter
+     - (two .noise runs)
+     - 2 s
+
+The benches built around the trim search run at 13 to 16 s per simulated
+microsecond, over the plan's 10 s. Dense pulse trains cost more (codes 34 s
+and supply about 50 s per microsecond), and codes takes 9 minutes at one
+corner against the plan's 4. The whole run took 27 minutes and 202
+CPU-minutes on 8 cores against the plan's 25 minutes. These misses are listed
+in ``signoff/pending`` as ``cpu_budget``.
