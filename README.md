@@ -9,7 +9,8 @@ successive-approximation search that counts 200 MHz clock edges across a
 code-1 pulse, holds the code-1 width within 2.5%.
 
 The width comes from capacitor-discharge timing. While Set is low a PMOS
-switch holds a 1 pF MIM timing capacitor at the supply. When Set rises, the
+switch holds the timing node (a 0.85 pF MIM capacitor and the comparator's
+150 fF lead capacitor, about 1.15 pF in all) at the supply. When Set rises, the
 selected bits of a binary-weighted cascoded NMOS current DAC discharge it, and
 a comparator against a one-third-supply divider ends the pulse. The
 comparator's decision is latched (stop), which at once returns every bit to
