@@ -129,9 +129,9 @@ xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=1.4u l=2u
 xcvl vc_lo avss cap_cmim w=41u l=41u
 
 * Boost copy of the vc_lo self-cascode at 32 times the current, so it also
-* charges the decoupling inside the boost. At wake
-* the bit sources jump and drag vc_lo through the cascode gates, and the
-* 4 uA feed alone needs some 200 ns to pull it back.
+* charges the decoupling inside the boost. At wake the bit sources jump and
+* drag vc_lo through the cascode gates, and the copy pulls the line back
+* while the boost lasts.
 xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=32
 xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=4u l=0.13u
 xvbt vcb vcb zc_b avss sg13_lv_nmos w=2.2u l=1u m=32
