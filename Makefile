@@ -9,7 +9,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 REVIEW_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: all venv tables check demo test signoff pending review timing clean
+.PHONY: all venv tables check unit demo test signoff pending review timing crossed clean
 
 all: tables check
 
@@ -33,7 +33,11 @@ demo: venv
 	$(SIGNOFF) sim signoff/dertic.toml demo --corner tt
 	$(PYTHON) doc/plot_pulses.py build/signoff/dertic.sim.demo/spec/demo/tt/pulses.txt build/demo_pulses.png
 
-test: all signoff pending
+test: all unit signoff pending
+
+# edge, width, count and peak scripts of the benches
+unit: venv
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@status=0; for config in $(RUNS); do $(SIGNOFF) run $$config -j $(CORES) || status=1; done; exit $$status

@@ -17,8 +17,10 @@ let code_value = 1023
 source benches/fire.ctl
 let width_ns = pulse_width * 1e9
 if pulse_width > 0
-  meas tran peak max v(pulse) from=$&set_rise to=$&time_now
-  let peak_pct = peak / supply * 100
+  let peak_from = set_rise
+  let peak_to = time_now
+  source benches/peak.ctl
+  let peak_pct = peak_value / supply * 100
   print width_ns peak_pct
 else
   echo "code1023: no pulse reached half supply"

@@ -30,7 +30,7 @@ while search_bit >= 0
     let search_timeouts = search_timeouts + 1
     let t_next = set_limit
   else
-    let search_count = floor((pulse_fall - clock_phase) / (clock_period / 2)) - floor((pulse_rise - clock_phase) / (clock_period / 2))
+    source benches/count.ctl
     let t_next = clock_phase + clock_period * (ceil((pulse_fall - clock_phase) / clock_period) + sync_cycles + 4)
   end
   source benches/release.ctl

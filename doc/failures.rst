@@ -110,3 +110,16 @@ with "timestep too small, trouble with node iref" at a comparator decision.
 ngspice's default gmin on the tiny reference and trim-leg currents is the
 cause as far as we can tell: with gmin at 1e-13 and rshunt at 1e12 Ohm (1 pA
 per node) every one of them ran through, and the widths moved by under 0.05%.
+
+Runt pulse at every fall of Set
+-------------------------------
+The waveform of ``make demo`` at tt showed a 130 ps pulse peaking at 0.92 V
+on the switch gate at every falling edge of Set. The stop latch clears from
+the comparator's own Set inverter, while the output NOR saw Set only through
+its five-inverter matching delay, so for about 0.4 ns it saw Set still high
+and stop already low. None of the benches looked past the first fall of the
+output. The NOR now has a third input, set_b taken straight from Set, so the
+output is held low the moment Set falls and the delay shapes only the rising
+edge. The ``function`` bench prints the output's peak from 1 ns after each
+pulse to the next rise of Set (row ``output_low_after_pulse``): 76.4% of the
+supply at tt before the change, 0.009% after it.
