@@ -58,6 +58,14 @@ review:
 	@for bench in $(REVIEW_TT); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner tt | tee build/review/$$bench.log; done
 	@for bench in $(REVIEW_HOT); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner ff_hot | tee build/review/$$bench.log; done
 
+# block runs at the crossings of the supply, temperature, process and
+# passive corners, recorded in doc/crossed_runs.rst
+CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load code1
+
+crossed:
+	@mkdir -p build
+	$(SIGNOFF) sim review/crossed.toml $(CROSSED) -j $(CORES) --out build/crossed | tee build/crossed.log
+
 # CPU time of each bench at tt, one at a time
 timing:
 	@mkdir -p build/review
