@@ -1,12 +1,12 @@
 * Dertic core: everything that touches the timing node
 
-.subckt core d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set pd vbp stop avdd avss
+.subckt core s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 set pd vbp stop avdd avss
 xtcap node set avdd avss tcap
-xsteer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd node avdd avss steer
+xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 node avdd avss cascodes
 xdivider vth pd avdd avss divider
 xcomparator node vth vbp set pd stop avdd avss comparator
 
-* estimated wire loads: node from capacitor to comparator, threshold from divider
-cwnode node avss 10f
+* estimated wire loads: node trunk, threshold from divider
+cwnode node avss 30f
 cwvth vth avss 5f
 .ends core
