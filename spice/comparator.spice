@@ -1,13 +1,23 @@
 * Dertic threshold comparator with stop latch
 
 .subckt comparator node vth vbp set pd stop avdd avss
-* tail, 6x the 10 uA bias diode (w=2u l=1u), 60 uA
-xmtail tail vbp avdd avdd sg13_lv_pmos w=12u l=1u
+* Local tail bias: a copy of the 10 uA bias diode feeds an NMOS mirror that
+* draws 5 uA from a wide PMOS diode. The tail then runs at a low density and
+* stays saturated with the inputs at 0.36 V at 1.08 V and -20 C, where a
+* tail on vbp itself needs 0.25 V and would sit in triode.
+xmcopy nbias vbp avdd avdd sg13_lv_pmos w=1u l=1u
+xmndiode nbias nbias avss avss sg13_lv_nmos w=1u l=1u
+xmnmirror pbias nbias avss avss sg13_lv_nmos w=1u l=1u
+xmtaildiode pbias pbias avdd avdd sg13_lv_pmos w=4u l=1u
 
-* input pair, 15 uA/um at balance (gm/ID near 7.5): a narrow pair keeps
-* first small and makes the lead capacitor below worth more per fF
-xmin1 first node tail tail sg13_lv_pmos w=2u l=0.13u
-xmin2 mirror vth tail tail sg13_lv_pmos w=2u l=0.13u
+* tail, 8x the local diode, 40 uA. Keep fingers at 10 um or less, because
+* the model gives a single 48 um finger a tenth of its current.
+xmtail tail pbias avdd avdd sg13_lv_pmos w=32u l=1u ng=8
+
+* input pair in weak inversion, 2.5 uA/um at balance, so its gate-source
+* voltage leaves the tail its headroom
+xmin1 first node tail tail sg13_lv_pmos w=8u l=0.13u ng=2
+xmin2 mirror vth tail tail sg13_lv_pmos w=8u l=0.13u ng=2
 
 * mirror load at minimum length, 30 uA/um at balance, for the least
 * capacitance on first and mirror
@@ -19,11 +29,11 @@ xmload2 first mirror avss avss sg13_lv_nmos w=1u l=0.13u
 xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
 
 * Slope lead: node couples into the mirror diode, so the pair sees node
-* ahead of itself by about C/gm (0.4 ns at tt). The ramp has the same slope
+* ahead of itself by about C/gm (0.7 ns at tt). The ramp has the same slope
 * for its whole length, so the lead is settled well before the crossing and
-* cancels most of the fixed lag of the stages below. 10u x 10u gives 150 fF,
+* cancels most of the fixed lag of the stages below. 16u x 16u gives 380 fF,
 * which adds to the timing node.
-xclead node mirror cap_cmim w=10u l=10u
+xclead node mirror cap_cmim w=16u l=16u
 
 * second stage compares first against a replica of the mirror voltage, so
 * it trips at the balance of the pair at every corner; 0.7x the load, about
@@ -43,6 +53,7 @@ xmbuf2p decide sense_b avdd avdd sg13_lv_pmos w=2u l=0.13u
 * leaks it to avdd, and a pull-down there would fight that leakage.
 xmpd1 mirror pd avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmpd2 first pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmpd3 nbias pd avss avss sg13_lv_nmos w=0.5u l=0.13u
 
 * set inverter, fan-out about 5
 xmsetn set_b set avss avss sg13_lv_nmos w=0.5u l=0.13u
@@ -61,7 +72,4 @@ xmlatn3 hold stop_b avss avss sg13_lv_nmos w=1u l=0.13u
 * latch feedback, minimum size
 xmfbn stop_b stop avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmfbp stop_b stop avdd avdd sg13_lv_pmos w=1u l=0.13u
-
-* estimated wire load, stop runs to pulse_nor and the steering block
-cwire stop avss 5f
 .ends comparator

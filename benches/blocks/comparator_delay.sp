@@ -49,6 +49,7 @@ xnor set stop pulse anor 0 pulse_nor
 * the amplifier's pull-down switch gate on pulse (12.5u x 2u at 8.2 fF/um2)
 cnode node 0 100f
 xmstopload 0 stop 0 0 sg13_lv_nmos w=6.5u l=0.13u
+cstopwire stop 0 5f
 xmpulseload 0 pulse 0 0 sg13_lv_nmos w=12.5u l=2u
 
 * DAC stand-in, 1.84 uA per code, steered to the node while set is high
@@ -62,7 +63,7 @@ xmdump avdd set_dump ramp 0 sg13_lv_nmos w=40u l=0.13u
 xmfill node fill_b avdd avdd sg13_lv_pmos w=4u l=0.13u
 
 .control
-save v(node) v(vth) v(stop) v(pulse) v(avdd) i(vcmp) i(vnor)
+save v(node) v(vth) v(stop) v(pulse) v(avdd) v(acmp) v(xcmp.tail) i(vcmp) i(vnor)
 tran 0.5n 4120n
 let half = v(avdd)[0] / 2
 let overdrive = v(node) - v(vth)
@@ -78,6 +79,9 @@ meas tran tc8 trig overdrive val=0 fall=1 td=3320n targ v(stop) val=$&half rise=
 meas tran tc16 trig overdrive val=0 fall=1 td=3720n targ v(stop) val=$&half rise=1 td=3720n
 meas tran tc32 trig overdrive val=0 fall=1 td=3890n targ v(stop) val=$&half rise=1 td=3890n
 meas tran tc1023 trig overdrive val=0 fall=1 td=4040n targ v(stop) val=$&half rise=1 td=4040n
+
+* tail headroom at the first code-1 crossing
+meas tran tailv find v(xcmp.tail) when overdrive=0 fall=1 td=700n
 
 * code-1023 pulse
 meas tran w1023 trig v(pulse) val=$&half rise=1 td=4035n targ v(pulse) val=$&half fall=1 td=4035n
@@ -100,6 +104,7 @@ let net_c32 = (tc32 - tc1a / 32) * 1e12
 let width = w1023 * 1e9
 let peak = 100 * top1023 / v(avdd)[0]
 let repeat = abs(tc1b - tc1a) * 1e12
+let tail_vds = v(acmp)[0] - tailv
 let idle_current = -idle * 1e6
 let pd_current = -(pdcmp + pdnor) * 1e6
 echo delay_c1_ps = $&delay_c1
@@ -113,6 +118,7 @@ echo net_c32_ps = $&net_c32
 echo width_c1023_ns = $&width
 echo peak_c1023_pct = $&peak
 echo repeat_c1_ps = $&repeat
+echo tail_vds_v = $&tail_vds
 echo idle_ua = $&idle_current
 echo stop_min_v = $&stoplow
 echo pd_current_ua = $&pd_current
