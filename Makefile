@@ -61,3 +61,13 @@ timing:
 
 clean:
 	rm -rf build
+
+# drawn core, needed by every configuration that reads its layout
+.PHONY: layout layout_png
+signoff: layout
+
+layout: venv
+	$(PYTHON) layout/core.py
+
+layout_png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py

@@ -41,6 +41,7 @@ class Canvas:
         self.tracks = {}
         self.track_y = {}
         self.track_x = {}
+        self.lifts = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -74,26 +75,55 @@ class Canvas:
             self.square(VIA[3], x, y, CUT)
         self.tracks.setdefault(net, []).append(("riser", x, y))
 
-    def drop(self, net, x):
-        """A Via4 from Metal5 down onto the net's track."""
-        self.tracks.setdefault(net, []).append(("via4", x, None))
+    def free_x(self, x):
+        """The nearest x to `x` that keeps a new riser clear of every riser so far."""
+        taken = [point[1] for points in self.tracks.values() for point in points]
+        for step in range(200):
+            for candidate in (x + step * 0.1, x - step * 0.1):
+                if all(abs(candidate - other) > 0.8 for other in taken):
+                    return candidate
+        raise ValueError("no free riser position near %g" % x)
 
-    def draw_tracks(self, base, order):
-        nets = order + sorted(net for net in self.tracks if net not in order)
-        for index, net in enumerate(nets):
+    def lift(self, net, x_plate):
+        """Connect Metal5 at x_plate, above the channel, down to the net's track."""
+        x = self.free_x(x_plate)
+        self.tracks.setdefault(net, []).append(("lift", x, None))
+        self.lifts.append((net, x, x_plate))
+
+    def draw_lifts(self, y):
+        for net, x, x_plate in self.lifts:
+            track = self.track_y[net]
+            self.rect(METAL[3], x - RISER / 2, track - 0.15, x + RISER / 2, y + 0.15)
+            self.square(VIA[3], x, track, CUT)
+            self.square(VIA[3], x, y, CUT)
+            self.rect(METAL[4], min(x, x_plate) - 0.19, y - 0.19, max(x, x_plate) + 0.19, y + 0.19)
+            self.square(VIA[4], x_plate, y, CUT)
+
+    def draw_tracks(self, base):
+        """Metal4 tracks above the row, nets packed onto shared tracks where their spans leave room."""
+        spans = {}
+        for net, points in self.tracks.items():
+            xs = [x for _, x, _ in points]
+            spans[net] = (min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 2.0))
+        ends = []
+        for net in sorted(spans, key=lambda net: spans[net]):
+            low, high = spans[net]
+            index = next((i for i, end in enumerate(ends) if end + 1.0 < low), len(ends))
+            if index == len(ends):
+                ends.append(high)
+            ends[index] = high
             self.track_y[net] = base + index * TRACK_PITCH
+            self.track_x[net] = low
+
         for net, points in self.tracks.items():
             track = self.track_y[net]
-            xs = [x for _, x, _ in points]
-            self.track_x[net] = min(xs) - 0.3
-            self.rect(METAL[4], min(xs) - 0.3, track - RISER / 2, max(max(xs) + 0.3, min(xs) + 2.0),
-                      track + RISER / 2)
+            low, high = spans[net]
+            self.rect(METAL[4], low, track - RISER / 2, high, track + RISER / 2)
             for kind, x, y in points:
                 if kind == "riser":
                     self.rect(METAL[3], x - RISER / 2, min(y, track) - 0.15, x + RISER / 2, max(y, track) + 0.15)
                     self.square(VIA[3], x, track, CUT)
-                else:
-                    self.square(VIA[4], x, track, CUT)
+        return base + len(ends) * TRACK_PITCH
 
 
 # netlist and device cells
@@ -222,9 +252,13 @@ class Row:
 
     def __init__(self):
         self.groups = []  # (well net or None, [Mos])
+        self.positions = {}
 
     def add(self, well, devices):
-        self.groups.append((well, devices))
+        if self.groups and self.groups[-1][0] == well:
+            self.groups[-1][1].extend(devices)
+        else:
+            self.groups.append((well, list(devices)))
 
     def draw(self, canvas, x, y):
         top = y
@@ -233,6 +267,7 @@ class Row:
             x += self.TAP_SLOT
             for device in devices:
                 terminals = device.draw(canvas, x + 1.0, y)
+                self.positions[device.instance] = x + 1.0
                 drain, gate, source, _ = device.nets
                 canvas.riser(gate, *terminals["gate"], 1)
                 canvas.riser(source, *terminals["source"], 1)
@@ -292,6 +327,7 @@ def comparator(row):
     take = lambda *names: [devices.pop(name) for name in names]
 
     row.add("avdd", take("xmcopy", "xmtaildiode", "xmtail"))
+    row.add(None, take("xmndiode", "xmnmirror", "xmpd3"))
 
     # pair common-centroid, dummies at both ends tied to the tail
     first = split(devices.pop("xmin1"), 2)
@@ -299,13 +335,16 @@ def comparator(row):
     row.add("tail", [dummy(first[0], "tail"), first[0], second[0], second[1], first[1],
                      dummy(first[0], "tail")])
 
-    # load interdigitated
+    # load interdigitated, then each stage's devices side by side
     diode = split(devices.pop("xmload1"), 2)
     output = split(devices.pop("xmload2"), 2)
-    nmos = take("xmndiode", "xmnmirror", "xmpd3") + [diode[0], output[0], diode[1], output[1]]
-    nmos += [device for device in list(devices.values()) if not device.pmos]
-    row.add(None, nmos)
-    row.add("avdd", [device for device in devices.values() if device.pmos])
+    row.add(None, [diode[0], output[0], diode[1], output[1]])
+    row.add(None, take("xmpd1", "xmpd2", "xmclamp", "xmref", "xmgain"))
+    row.add("avdd", take("xmpdiode", "xmpout", "xmbuf1p"))
+    row.add(None, take("xmbuf1n", "xmbuf2n"))
+    row.add("avdd", take("xmbuf2p", "xmsetp", "xmlatp1", "xmlatp2", "xmlatp3", "xmfbp"))
+    row.add(None, take("xmsetn", "xmlatn1", "xmlatn2", "xmlatn3", "xmfbn"))
+    assert not devices, "comparator devices left unplaced: %s" % sorted(devices)
     return caps("comparator")["xclead"]
 
 
@@ -318,8 +357,8 @@ def cascodes(canvas, specs_only=False):
     finger = max(device.finger for device in devices.values())
     node_y = 0.0
     dump_y = node_y - 0.68
-    trunk = node_y + finger + 1.6
-    dump_trunk = dump_y - finger - 1.6
+    trunk = node_y + finger + 2.1
+    dump_trunk = dump_y - finger - 2.1
     x = 0.0
     for bit in bits:
         node, dump = devices["xn%d" % bit], devices["xd%d" % bit]
@@ -340,8 +379,8 @@ def cascodes(canvas, specs_only=False):
     right = x
 
     # trunks and ties, brought out to the left for the jumpers
-    canvas.rect(METAL[4], -6.0, trunk - 1.0, right, trunk + 1.0)
-    canvas.rect(METAL[4], -6.0, dump_trunk - 1.0, right, dump_trunk + 1.0)
+    canvas.rect(METAL[4], -6.0, trunk - 0.5, right, trunk + 0.5)
+    canvas.rect(METAL[4], -6.0, dump_trunk - 0.5, right, dump_trunk + 0.5)
     top_tie = node_y + finger + 0.95
     bottom_tie = dump_y - finger - 0.95
     for tie in (top_tie, bottom_tie):
@@ -349,7 +388,7 @@ def cascodes(canvas, specs_only=False):
     canvas.rect(METAL[1], -5.5, top_tie - 0.23, 0.0, top_tie + 0.23)
     canvas.rect(METAL[1], -5.5, bottom_tie - 0.23, 0.0, bottom_tie + 0.23)
     return {"node": (-2.0, trunk, 4), "avdd": (-3.0, dump_trunk, 4),
-            "avss": [(-4.0, top_tie, 1), (-5.0, bottom_tie, 1)], "top": trunk + 1.0, "right": right}
+            "avss": [(-4.0, top_tie, 1), (-5.0, bottom_tie, 1)], "top": trunk + 0.5, "right": right}
 
 
 def resistors(canvas, units, x, y):
@@ -366,17 +405,22 @@ def resistors(canvas, units, x, y):
     return x + len(order) * 2.5
 
 
-def capacitor(canvas, name, top_net, x, y, size):
-    """A MIM plate with its bottom plate tabbed out to the left and its top plate strapped right."""
+def capacitor(canvas, name, nets, x, size):
+    """Lifts for a MIM plate at x: the bottom plate tabbed out left, the top plate strapped right."""
+    top_net, bottom_net = nets
+    canvas.lift(bottom_net, x - 1.6)
+    canvas.lift(top_net, x + size + 2.42)
+
+
+def draw_capacitor(canvas, name, x, y, size):
     canvas.place(name, x, y)
     canvas.rect(METAL[5], x - 2.6, y - 0.6, x - 0.6, y + size + 0.6)
     island = x + size + 2.42
-    track = canvas.track_y[top_net]
-    canvas.square(METAL[5], island, track, 0.8)
-    canvas.square(TOPVIA1, island, track, 0.42)
+    canvas.square(METAL[5], island, y + 1.0, 0.8)
+    canvas.square(TOPVIA1, island, y + 1.0, 0.42)
     plate_right = max(polygon.bounding_box()[1][0] for polygon in canvas.devices[name].polygons
                       if (polygon.layer, polygon.datatype) == TOPMETAL1)
-    canvas.rect(TOPMETAL1, x + plate_right - 1.0, track - 1.2, island + 1.2, track + 1.2)
+    canvas.rect(TOPMETAL1, x + plate_right - 1.0, y - 0.2, island + 1.2, y + 2.2)
 
 
 def main():
@@ -418,20 +462,19 @@ def main():
     for jx, jy, metal in edges["avss"]:
         canvas.riser("avss", jx, jy, metal)
 
-    # plates over the channel, next to the comparator input
+    # Plates above the channel, the lead capacitor over the pair and C_T beside it.
+    # Keep them off the tracks, because a plate couples into every track below it.
     channel = top + 1.0
-    order = ["node", "avss", "mirror", "vth", "avdd"]
-    placed = []
-    cap_x = 30.0
-    for instance in ("xct", "xclead", "xcd"):
-        (top_net, bottom_net), w, _ = plates[instance]
-        canvas.drop(bottom_net, cap_x - 1.6)
-        canvas.drop(top_net, cap_x + w + 2.42)
-        placed.append((instance, top_net, cap_x, w))
-        cap_x += w + 9.0
-    canvas.draw_tracks(channel, order)
-    for instance, top_net, cx, w in placed:
-        capacitor(canvas, instance + "_cell", top_net, cx, channel - 1.0, w)
+    pair = row.positions["xmin1_0"]
+    sites = {"xct": pair - 34.0, "xclead": pair - 4.0, "xcd": pair + 22.0}
+    for instance, cx in sites.items():
+        nets, w, _ = plates[instance]
+        capacitor(canvas, instance + "_cell", nets, cx, w)
+    cap_y = canvas.draw_tracks(channel) + 1.5
+    for instance, cx in sites.items():
+        _, w, _ = plates[instance]
+        draw_capacitor(canvas, instance + "_cell", cx, cap_y, w)
+    canvas.draw_lifts(cap_y + 1.0)
 
     # ports on the row's tracks
     for net in ("set", "pd", "vbp", "stop", "avdd", "avss"):

@@ -33,7 +33,7 @@ xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
 * for its whole length, so the lead is settled well before the crossing and
 * cancels most of the fixed lag of the stages below. 16u x 16u gives 380 fF,
 * which adds to the timing node.
-xclead node mirror cap_cmim w=16u l=16u
+xclead mirror node cap_cmim w=16u l=16u
 
 * second stage compares first against a replica of the mirror voltage, so
 * it trips at the balance of the pair at every corner; 0.7x the load, about
