@@ -22,7 +22,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
-TRACK_PITCH = 0.7
+TRACK_PITCH = 1.2
 RISER = 0.30
 PAD = 0.38
 CUT = 0.19

@@ -35,17 +35,18 @@ xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
 * which adds to the timing node.
 xclead mirror node cap_cmim w=16u l=16u
 
-* second stage compares first against a replica of the mirror voltage, so
-* it trips at the balance of the pair at every corner; 0.7x the load, about
-* 21 uA each side at balance
-xmref pgate mirror avss avss sg13_lv_nmos w=0.7u l=0.13u
-xmpdiode pgate pgate avdd avdd sg13_lv_pmos w=0.7u l=0.13u
-xmpout sense pgate avdd avdd sg13_lv_pmos w=0.7u l=0.13u
-xmgain sense first avss avss sg13_lv_nmos w=0.7u l=0.13u
+* Second stage compares first against a replica of the mirror voltage, so
+* it trips at the balance of the pair at every corner. It runs at 1.4x the
+* load (about 28 uA each side at balance) so that it slews the drawn wiring
+* on sense, about 10 fF, in time.
+xmref pgate mirror avss avss sg13_lv_nmos w=1.4u l=0.13u
+xmpdiode pgate pgate avdd avdd sg13_lv_pmos w=1.4u l=0.13u
+xmpout sense pgate avdd avdd sg13_lv_pmos w=1.4u l=0.13u
+xmgain sense first avss avss sg13_lv_nmos w=1.4u l=0.13u
 
-* buffers to the latch, fan-out about 3
-xmbuf1n sense_b sense avss avss sg13_lv_nmos w=0.3u l=0.13u
-xmbuf1p sense_b sense avdd avdd sg13_lv_pmos w=0.6u l=0.13u
+* buffers to the latch; the first one is doubled to drive its wiring
+xmbuf1n sense_b sense avss avss sg13_lv_nmos w=0.6u l=0.13u
+xmbuf1p sense_b sense avdd avdd sg13_lv_pmos w=1.2u l=0.13u
 xmbuf2n decide sense_b avss avss sg13_lv_nmos w=1u l=0.13u
 xmbuf2p decide sense_b avdd avdd sg13_lv_pmos w=2u l=0.13u
 
