@@ -33,9 +33,12 @@ xmreference reference reference 0 0 sg13_lv_nmos w=2u l=2u
 xmbit0 s0 reference 0 0 sg13_lv_nmos w=2u l=2u
 xmbit5 s5 reference 0 0 sg13_lv_nmos w=2u l=2u m=32
 
-* core, with the bits that stay off tied down
-xcore s0 0 0 0 0 s5 0 0 0 0 gn0 0 0 0 0 gn5 0 0 0 0 gd0 0 0 0 0 gd5 0 0 0 0
-+ set pd vbp stop avdd 0 core
+* Bits that stay off have their sources parked at 0.3 V, as a DAC source
+* would hold them. With the sources at avss the wide node cascodes leak
+* about 10 uA at ff_hot.
+vpark park 0 0.3
+xcore s0 park park park park s5 park park park park gn0 0 0 0 0 gn5 0 0 0 0
++ gd0 0 0 0 0 gd5 0 0 0 0 set pd vbp stop avdd 0 core
 
 * stop drives the steering logic and pulse_nor
 xmstopload 0 stop 0 0 sg13_lv_nmos w=6.5u l=0.13u

@@ -23,6 +23,10 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
 TRACK_PITCH = 1.2
+
+# comparator nets that lag the decision by tens of ps per fF, on the lowest tracks
+FAST_NETS = ["first", "mirror", "sense", "sense_b", "decide", "pgate", "stop_b",
+             "pull", "hold", "set_b", "stop"]
 RISER = 0.30
 PAD = 0.38
 CUT = 0.19
@@ -75,29 +79,17 @@ class Canvas:
             self.square(VIA[3], x, y, CUT)
         self.tracks.setdefault(net, []).append(("riser", x, y))
 
-    def free_x(self, x):
-        """The nearest x to `x` that keeps a new riser clear of every riser so far."""
-        taken = [point[1] for points in self.tracks.values() for point in points]
-        for step in range(200):
-            for candidate in (x + step * 0.1, x - step * 0.1):
-                if all(abs(candidate - other) > 0.8 for other in taken):
-                    return candidate
-        raise ValueError("no free riser position near %g" % x)
-
-    def lift(self, net, x_plate):
-        """Connect Metal5 at x_plate, above the channel, down to the net's track."""
-        x = self.free_x(x_plate)
+    def lift(self, net, x):
+        """Connect a plate's Metal5 at x, above the channel, down to the net's track."""
         self.tracks.setdefault(net, []).append(("lift", x, None))
-        self.lifts.append((net, x, x_plate))
+        self.lifts.append((net, x))
 
     def draw_lifts(self, y):
-        for net, x, x_plate in self.lifts:
+        """Metal5 straps from the plates down to the tracks, clear of every Metal3 riser."""
+        for net, x in self.lifts:
             track = self.track_y[net]
-            self.rect(METAL[3], x - RISER / 2, track - 0.15, x + RISER / 2, y + 0.15)
-            self.square(VIA[3], x, track, CUT)
-            self.square(VIA[3], x, y, CUT)
-            self.rect(METAL[4], min(x, x_plate) - 0.19, y - 0.19, max(x, x_plate) + 0.19, y + 0.19)
-            self.square(VIA[4], x_plate, y, CUT)
+            self.rect(METAL[5], x - 0.3, track - 0.3, x + 0.3, y)
+            self.square(VIA[4], x, track, CUT)
 
     def draw_tracks(self, base):
         """Metal4 tracks above the row, nets packed onto shared tracks where their spans leave room."""
@@ -105,13 +97,15 @@ class Canvas:
         for net, points in self.tracks.items():
             xs = [x for _, x, _ in points]
             spans[net] = (min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 2.0))
-        ends = []
-        for net in sorted(spans, key=lambda net: spans[net]):
+        tracks = []
+        rank = lambda net: (FAST_NETS.index(net) if net in FAST_NETS else len(FAST_NETS), spans[net])
+        for net in sorted(spans, key=rank):
             low, high = spans[net]
-            index = next((i for i, end in enumerate(ends) if end + 1.0 < low), len(ends))
-            if index == len(ends):
-                ends.append(high)
-            ends[index] = high
+            clear = lambda taken: all(high + 1.0 < start or end + 1.0 < low for start, end in taken)
+            index = next((i for i, taken in enumerate(tracks) if clear(taken)), len(tracks))
+            if index == len(tracks):
+                tracks.append([])
+            tracks[index].append((low, high))
             self.track_y[net] = base + index * TRACK_PITCH
             self.track_x[net] = low
 
@@ -123,7 +117,7 @@ class Canvas:
                 if kind == "riser":
                     self.rect(METAL[3], x - RISER / 2, min(y, track) - 0.15, x + RISER / 2, max(y, track) + 0.15)
                     self.square(VIA[3], x, track, CUT)
-        return base + len(ends) * TRACK_PITCH
+        return base + len(tracks) * TRACK_PITCH
 
 
 # netlist and device cells
@@ -181,7 +175,7 @@ class Mos:
     def gate_centre(self, index):
         return 0.34 + index * self.pitch + self.l / 2
 
-    def draw(self, canvas, x, y, mirror=False, stacks=True):
+    def draw(self, canvas, x, y, mirror=False, stacks=True, drain_bar=True):
         """Place at (x, y), the active area's lower left corner; return the terminal points."""
         sign = -1 if mirror else 1
         finger = self.finger
@@ -216,8 +210,13 @@ class Mos:
             centre = self.stripe(index)
             box(METAL[1], centre - 0.2, middle - 0.145, centre + 0.2, middle + 0.145)
             box(VIA[1], centre - CUT / 2, middle - CUT / 2, centre + CUT / 2, middle + CUT / 2)
-        box(METAL[2], self.stripe(drains[0]) - 0.25, middle - 0.145,
-            self.stripe(drains[-1]) + 0.25, middle + 0.145)
+        if drain_bar:
+            box(METAL[2], self.stripe(drains[0]) - 0.25, middle - 0.145,
+                self.stripe(drains[-1]) + 0.25, middle + 0.145)
+        else:
+            for index in drains:
+                centre = self.stripe(index)
+                box(METAL[2], centre - PAD / 2, middle - PAD / 2, centre + PAD / 2, middle + PAD / 2)
 
         closest = min(drains, key=lambda index: abs(self.stripe(index) - self.width / 2))
         return {
@@ -362,8 +361,10 @@ def cascodes(canvas, specs_only=False):
     x = 0.0
     for bit in bits:
         node, dump = devices["xn%d" % bit], devices["xd%d" % bit]
-        upper = node.draw(canvas, x + 0.5, node_y, stacks=False)
-        lower = dump.draw(canvas, x + 0.5, dump_y, mirror=True, stacks=False)
+        # Each drain stripe has its own riser, so no Metal2 bar runs over the
+        # gates and sources, where it would add to the timing node.
+        upper = node.draw(canvas, x + 0.5, node_y, stacks=False, drain_bar=False)
+        lower = dump.draw(canvas, x + 0.5, dump_y, mirror=True, stacks=False, drain_bar=False)
         for cx, cy in upper["drains"]:
             canvas.stack(cx, cy, 2, 3)
             canvas.rect(METAL[3], cx - RISER / 2, cy - 0.15, cx + RISER / 2, trunk + 0.15)
@@ -465,8 +466,11 @@ def main():
     # Plates above the channel, the lead capacitor over the pair and C_T beside it.
     # Keep them off the tracks, because a plate couples into every track below it.
     channel = top + 1.0
-    pair = row.positions["xmin1_0"]
-    sites = {"xct": pair - 34.0, "xclead": pair - 4.0, "xcd": pair + 22.0}
+    lead_x = row.positions["xmin1_0"] - 4.0
+    sizes = {instance: plates[instance][1] for instance in plates}
+    sites = {"xclead": lead_x,
+             "xct": lead_x - sizes["xct"] - 10.0,
+             "xcd": lead_x + sizes["xclead"] + 10.0}
     for instance, cx in sites.items():
         nets, w, _ = plates[instance]
         capacitor(canvas, instance + "_cell", nets, cx, w)

@@ -29,11 +29,12 @@ xmload2 first mirror avss avss sg13_lv_nmos w=1u l=0.13u
 xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
 
 * Slope lead: node couples into the mirror diode, so the pair sees node
-* ahead of itself by about C/gm (0.7 ns at tt). The ramp has the same slope
+* ahead of itself by about C/gm (1 ns at tt). The ramp has the same slope
 * for its whole length, so the lead is settled well before the crossing and
-* cancels most of the fixed lag of the stages below. 16u x 16u gives 380 fF,
-* which adds to the timing node.
-xclead mirror node cap_cmim w=16u l=16u
+* cancels most of the fixed lag of the stages below, including that of the
+* drawn wiring. 19.5u x 19.5u gives 570 fF, which adds to the timing node;
+* the top plate is on mirror to keep the bottom plate's parasitic off it.
+xclead mirror node cap_cmim w=19.5u l=19.5u
 
 * Second stage compares first against a replica of the mirror voltage, so
 * it trips at the balance of the pair at every corner. It runs at 1.4x the

@@ -1,10 +1,10 @@
 * Dertic timing capacitor and reset switch
 
 .subckt tcap node set avdd avss
-* Timing capacitor, 0.41 pF at 1.5 fF/um2. With the comparator's 380 fF lead
+* Timing capacitor, 150 fF at 1.5 fF/um2. The comparator's 570 fF lead
 * capacitor, the cascode and switch junctions and the drawn node wiring
-* (about 0.2 pF in the extracted core) the node holds about 1.27 pF.
-xct node avss cap_cmim w=16.5u l=16.5u
+* (about 0.2 pF in the extracted core) bring the node to about 1.4 pF.
+xct node avss cap_cmim w=10u l=10u
 
 * reset switch: recharges 0.8 V on 1.15 pF well inside the 35 ns minimum Set low,
 * and short enough width that its leakage at ff_hot stays under 1 nA
