@@ -6,7 +6,7 @@
 * (about 0.2 pF in the extracted core) bring the node to about 1.4 pF.
 xct node avss cap_cmim w=10u l=10u
 
-* reset switch: recharges 0.8 V on 1.15 pF well inside the 35 ns minimum Set low,
+* reset switch: recharges 0.8 V on 1.4 pF well inside the 35 ns minimum Set low,
 * and short enough width that its leakage at ff_hot stays under 1 nA
 xmp node set avdd avdd sg13_lv_pmos w=1u l=0.13u
 .ends tcap
