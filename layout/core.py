@@ -23,13 +23,14 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
 TRACK_PITCH = 1.2
-
-# comparator nets that lag the decision by tens of ps per fF, on the lowest tracks
-FAST_NETS = ["first", "mirror", "sense", "sense_b", "decide", "pgate", "stop_b",
-             "pull", "hold", "set_b", "stop"]
 RISER = 0.30
 PAD = 0.38
 CUT = 0.19
+
+# Comparator nets whose wiring delays the decision by tens of ps per fF.
+# They get the lowest tracks, so their risers are the shortest.
+FAST_NETS = ["first", "mirror", "sense", "sense_b", "decide", "pgate", "stop_b",
+             "pull", "hold", "set_b", "stop"]
 
 
 def snap(value):

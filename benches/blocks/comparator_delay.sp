@@ -49,7 +49,22 @@ xnor set stop pulse anor 0 pulse_nor
 * the amplifier's pull-down switch gate on pulse (12.5u x 2u at 8.2 fF/um2)
 cnode node 0 100f
 xmstopload 0 stop 0 0 sg13_lv_nmos w=6.5u l=0.13u
-cstopwire stop 0 5f
+
+* Wiring of the drawn core, rounded from its extraction, so this schematic
+* bench sees the lag that the slope lead is sized to cancel
+cwnode node 0 160f
+cwvth vth 0 28f
+cwstop stop 0 13f
+cwtail xcmp.tail 0 22f
+cwmirror xcmp.mirror 0 21f
+cwfirst xcmp.first 0 13f
+cwpgate xcmp.pgate 0 6f
+cwsense xcmp.sense 0 6f
+cwsenseb xcmp.sense_b 0 5f
+cwdecide xcmp.decide 0 8f
+cwsetb xcmp.set_b 0 8f
+cwstopb xcmp.stop_b 0 6f
+cwpull xcmp.pull 0 7f
 xmpulseload 0 pulse 0 0 sg13_lv_nmos w=12.5u l=2u
 
 * DAC stand-in, 1.84 uA per code, steered to the node while set is high
