@@ -1,11 +1,12 @@
 * Dertic timing capacitor and reset switch
 
 .subckt tcap node set avdd avss
-* timing capacitor, 0.85 pF at 1.5 fF/um2; with the comparator's 150 fF lead
-* capacitor and the switch junctions the node holds about 1.15 pF
-xct node avss cap_cmim w=23.8u l=23.8u
+* Timing capacitor, 150 fF at 1.5 fF/um2. The comparator's 570 fF lead
+* capacitor, the cascode and switch junctions and the drawn node wiring
+* (about 0.2 pF in the extracted core) bring the node to about 1.4 pF.
+xct node avss cap_cmim w=10u l=10u
 
-* reset switch: recharges 0.8 V on 1.15 pF well inside the 35 ns minimum Set low,
+* reset switch: recharges 0.8 V on 1.4 pF well inside the 35 ns minimum Set low,
 * and short enough width that its leakage at ff_hot stays under 1 nA
 xmp node set avdd avdd sg13_lv_pmos w=1u l=0.13u
 .ends tcap
