@@ -338,7 +338,8 @@ def comparator(row):
     # load interdigitated, then each stage's devices side by side
     diode = split(devices.pop("xmload1"), 2)
     output = split(devices.pop("xmload2"), 2)
-    row.add(None, [diode[0], output[0], diode[1], output[1]])
+    row.add(None, [devices.pop("xmshunt1"), diode[0], output[0], diode[1], output[1],
+                   devices.pop("xmshunt2")])
     row.add(None, take("xmpd1", "xmpd2", "xmclamp", "xmref", "xmgain"))
     row.add("avdd", take("xmpdiode", "xmpout", "xmbuf1p"))
     row.add(None, take("xmbuf1n", "xmbuf2n"))

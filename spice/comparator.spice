@@ -10,9 +10,9 @@ xmndiode nbias nbias avss avss sg13_lv_nmos w=1u l=1u
 xmnmirror pbias nbias avss avss sg13_lv_nmos w=1u l=1u
 xmtaildiode pbias pbias avdd avdd sg13_lv_pmos w=4u l=1u
 
-* tail, 8x the local diode, 40 uA. Keep fingers at 10 um or less, because
+* tail, 12x the local diode, 60 uA. Keep fingers at 10 um or less, because
 * the model gives a single 48 um finger a tenth of its current.
-xmtail tail pbias avdd avdd sg13_lv_pmos w=32u l=1u ng=8
+xmtail tail pbias avdd avdd sg13_lv_pmos w=48u l=1u ng=12
 
 * input pair in weak inversion, 2.5 uA/um at balance, so its gate-source
 * voltage leaves the tail its headroom
@@ -24,6 +24,12 @@ xmin2 mirror vth tail tail sg13_lv_pmos w=8u l=0.13u ng=2
 xmload1 mirror mirror avss avss sg13_lv_nmos w=1u l=0.13u
 xmload2 first mirror avss avss sg13_lv_nmos w=1u l=0.13u
 
+* Shunt diodes take a third of each side's current. They cut the gain of the
+* first stage to about 10 and its output time constant by about 3, so first
+* stays linear through the crossing at code 32 and the lead can be smaller.
+xmshunt1 mirror mirror avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmshunt2 first first avss avss sg13_lv_nmos w=0.5u l=0.13u
+
 * While node is far above vth the follower holds first a Vgs below the
 * tail instead of letting the load pull it to avss.
 xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
@@ -34,7 +40,7 @@ xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
 * cancels most of the fixed lag of the stages below, including that of the
 * drawn wiring. 19.5u x 19.5u gives 570 fF, which adds to the timing node;
 * the top plate is on mirror to keep the bottom plate's parasitic off it.
-xclead mirror node cap_cmim w=19.5u l=19.5u
+xclead mirror node cap_cmim w=20.75u l=20.75u
 
 * Second stage compares first against a replica of the mirror voltage, so
 * it trips at the balance of the pair at every corner. It runs at 1.4x the

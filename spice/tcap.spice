@@ -4,7 +4,7 @@
 * Timing capacitor, 150 fF at 1.5 fF/um2. The comparator's 570 fF lead
 * capacitor, the cascode and switch junctions and the drawn node wiring
 * (about 0.2 pF in the extracted core) bring the node to about 1.4 pF.
-xct node avss cap_cmim w=10u l=10u
+xct node avss cap_cmim w=7u l=7u
 
 * reset switch: recharges 0.8 V on 1.4 pF well inside the 35 ns minimum Set low,
 * and short enough width that its leakage at ff_hot stays under 1 nA
