@@ -2,10 +2,9 @@
 
 .subckt bias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd avss
 
-* DAC scale. Both PMOS references (line and boost) take this width and the
-* feeds mirror them with 2u/0.5u fingers, so I_lsb goes as 1/wscale
-* (12.8u gives 1.85 uA at trim 32, tt).
-.param wscale=12.8u
+* DAC scale. Both PMOS references (line and boost) are this many 2u/0.5u
+* fingers, the same as the feeds, so I_lsb goes as 1/fingers.
+.param fingers=16
 
 * control inverters
 xpdn pd_b pd avss avss sg13_lv_nmos w=0.5u l=0.13u
@@ -18,38 +17,60 @@ xbop boost_b boost avdd avdd sg13_lv_pmos w=1u l=0.13u
 * so its drop (about 5 mV at 115 uA) cancels in every ratio.
 xsref sref pd_b avss avss sg13_lv_nmos w=20u l=0.13u
 
-* reference diode, stacked
-* 400 trim units of 0.125 uA in 50 uA, 0.25 uA/um at l=2u puts it near gm/ID 20.
-* l=2u rather than 4u halves the area that iref charges at wake.
-xmr vg_ref vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=400
-* Stack device, a sixteenth of the diode. It keeps the iref node small, and
-* in power-down it is the path by which sref leaks to the grounded iref pin.
+* Reference diode, stacked. Its fixed part is 196 units, and every trim unit
+* whose bit is low joins it (below), so the diode holds 259 - trim units and
+* the legs 200 + trim.
+xmr vg_ref vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=196
+* Stack device. It keeps the iref node small, and in power-down it is the path
+* by which sref leaks to the grounded iref pin.
 xmrc iref iref vg_ref avss sg13_lv_nmos w=0.5u l=2u m=25
 
-* trim legs into vp_t, off while their bit is low
+* trim bit inverters
+xti0n trim0_b trim0 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xti0p trim0_b trim0 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xti1n trim1_b trim1 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xti1p trim1_b trim1 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xti2n trim2_b trim2 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xti2p trim2_b trim2 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xti3n trim3_b trim3 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xti3p trim3_b trim3 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xti4n trim4_b trim4 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xti4p trim4_b trim4 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xti5n trim5_b trim5 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xti5p trim5_b trim5 avdd avdd sg13_lv_pmos w=1u l=0.13u
+
+* Trim legs. Each bit's units go to vp_t while the bit is high and back into
+* the reference diode while it is low, so
+*   I_t = 50 uA x (200 + trim) / (259 - trim).
+* A unit moved changes both sides, which keeps the step near 0.89% of current
+* over the whole range (0.76% of width, the bits following the line current
+* with an exponent near 0.86) and covers a width ratio of 1.52 from trim 4
+* to 59.
 * The legs carry no cascode. At 1.08 V and ss the PMOS references sit near
-* 0.45 V, too low for a cascoded leg, and a leg drain within 0.2 V of the
+* 0.45 V, too low for a cascoded leg, and a leg drain within 0.3 V of the
 * diode's costs only a common error that the trim removes.
-* Units of 0.125 uA, base 114 plus 1 to 32, so I_t = 0.125 uA x (114 + trim).
-* The bits follow the line current with an exponent near 0.88 (their l=16u
-* against the line diode's l=4u), and a base of 114 keeps the step at trim 0
-* near 1/128 with the range near +25% / -16% of width.
-xlb vp_t vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=114
+xlb vp_t vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=200
 xl0 t0 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=1
 xl0on vp_t trim0 t0 avss sg13_lv_nmos w=1u l=0.13u
+xl0off vg_ref trim0_b t0 avss sg13_lv_nmos w=1u l=0.13u
 xl1 t1 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=2
 xl1on vp_t trim1 t1 avss sg13_lv_nmos w=1u l=0.13u
+xl1off vg_ref trim1_b t1 avss sg13_lv_nmos w=1u l=0.13u
 xl2 t2 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=4
 xl2on vp_t trim2 t2 avss sg13_lv_nmos w=1u l=0.13u
+xl2off vg_ref trim2_b t2 avss sg13_lv_nmos w=1u l=0.13u
 xl3 t3 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=8
 xl3on vp_t trim3 t3 avss sg13_lv_nmos w=1u l=0.13u
+xl3off vg_ref trim3_b t3 avss sg13_lv_nmos w=1u l=0.13u
 xl4 t4 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=16
 xl4on vp_t trim4 t4 avss sg13_lv_nmos w=1u l=0.13u
+xl4off vg_ref trim4_b t4 avss sg13_lv_nmos w=1u l=0.13u
 xl5 t5 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=32
 xl5on vp_t trim5 t5 avss sg13_lv_nmos w=1u l=0.13u
+xl5off vg_ref trim5_b t5 avss sg13_lv_nmos w=1u l=0.13u
 
-* trimmed PMOS reference, about 22 uA at trim 32
-xpt vp_t vp_t avdd avdd sg13_lv_pmos w={wscale} l=0.5u
+* trimmed PMOS reference, 50 uA at mid-range trim
+xpt vp_t vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m={fingers}
 
 * Boost legs, the same set on a gate node of their own. The gate node follows
 * vg_ref only while boost is high and sits at avss otherwise, so the boost
@@ -58,7 +79,7 @@ xpt vp_t vp_t avdd avdd sg13_lv_pmos w={wscale} l=0.5u
 xkgn vg_ref boost vg_bl avss sg13_lv_nmos w=2u l=0.13u
 xkgp vg_ref boost_b vg_bl avdd sg13_lv_pmos w=2u l=0.13u
 xkpd vg_bl boost_b avss avss sg13_lv_nmos w=0.3u l=2u
-xkb vp_b vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=114
+xkb vp_b vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=200
 xk0 tb0 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=1
 xk0on vp_b trim0 tb0 avss sg13_lv_nmos w=1u l=0.13u
 xk1 tb1 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=2
@@ -71,7 +92,7 @@ xk4 tb4 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=16
 xk4on vp_b trim4 tb4 avss sg13_lv_nmos w=1u l=0.13u
 xk5 tb5 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=32
 xk5on vp_b trim5 tb5 avss sg13_lv_nmos w=1u l=0.13u
-xpbr vp_b vp_b avdd avdd sg13_lv_pmos w={wscale} l=0.5u
+xpbr vp_b vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m={fingers}
 
 * bits 0 to 5 line, about 60 uA at trim 32 (1.15 uA/um at l=4u, gm/ID near 11)
 * The diode has no cascode, so its boost copy can match it exactly and no
@@ -160,26 +181,49 @@ xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u
 xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=1.1u l=0.5u
 xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=6.4u
 
-* Boost help for the bits 6 to 9 lines, eight times their feeds, each with
-* a copy of its diode so the levels hold. On their own feeds of a few uA
-* these lines need about a microsecond to come up from power-down.
-xfhb fhb vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=32
-xsfhb vg_hi boost fhb avss sg13_lv_nmos w=2u l=0.13u
-xdhbc dhb vc_hi xd_hb avss sg13_lv_nmos w=6.6u l=0.5u m=8
-xdhb xd_hb vg_hi avss avss sg13_lv_nmos w=3.3u l=2u m=8
-xsdhb vg_hi boost dhb avss sg13_lv_nmos w=2u l=0.13u
-xfchb fchb vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=8
-xsfchb vc_hi boost_b fchb avdd sg13_lv_pmos w=2u l=0.13u
-xvhbt dchb vc_hi zc_hb avss sg13_lv_nmos w=1.1u l=0.5u m=8
-xvhbb zc_hb vc_hi avss avss sg13_lv_nmos w=0.5u l=6.4u m=8
-xschn vc_hi boost dchb avss sg13_lv_nmos w=2u l=0.13u
-xschp vc_hi boost_b dchb avdd sg13_lv_pmos w=2u l=0.13u
+* Boost help for the bits 6 to 9 lines. At wake vp_h cannot move until its
+* one-LSB replica runs, so every boost here hangs from vph_b, a boost copy of
+* vp_h driven by 32 replicas on the vg_lo boost copy.
+xrepb rpb vgb_lo avss avss sg13_lv_nmos w=5u l=16u m=32
+xrepcb vph_b vc_lo rpb avss sg13_lv_nmos w=1u l=1u m=32
+xphb vph_b vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=32
+xphn vp_h tg vph_b avss sg13_lv_nmos w=1u l=0.13u
+xphp vp_h tg_b vph_b avdd sg13_lv_pmos w=1u l=0.13u
+* weak, like the vg_lo copy pull-down, because it overlaps the gate opening
+xphu vph_b boost avdd avdd sg13_lv_pmos w=0.3u l=1u
+
+* vg_hi boost, sixteen times its feed and diode. The copy's cascode takes the
+* vc_hi level from dchb, which is up well before the line itself.
+xfhb fhb vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=64
+xsfhb vg_hi boost fhb avss sg13_lv_nmos w=4u l=0.13u
+xdhbc dhb dchb xd_hb avss sg13_lv_nmos w=6.6u l=0.5u m=16
+xdhb xd_hb vg_hi avss avss sg13_lv_nmos w=3.3u l=2u m=16
+xsdhb vg_hi boost dhb avss sg13_lv_nmos w=4u l=0.13u
+
+* vc_hi boost. The copy makes the level on a node of its own, from a feed on
+* vp_b that is up at once, and a follower drives the 9.6 pF of the line to it
+* with up to 150 uA. The bits need vc_hi only within about 100 mV, so the
+* copy's feed tracks the LSB only loosely.
+xfchb fchb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=4
+xsfchb dchb boost_b fchb avdd sg13_lv_pmos w=2u l=0.13u
+xvhbt dchb dchb zc_hb avss sg13_lv_nmos w=1.1u l=0.5u m=8
+xvhbb zc_hb dchb avss avss sg13_lv_nmos w=0.5u l=6.4u m=8
+
+* follower: NMOS pair, PMOS mirror, tail on the vg_lo boost copy
+xotl otl vgb_lo avss avss sg13_lv_nmos w=4u l=4u m=32
+xots otc boost otl avss sg13_lv_nmos w=20u l=0.13u
+xop1 otm dchb otc avss sg13_lv_nmos w=20u l=0.5u
+xop2 vc_hi vc_hi otc avss sg13_lv_nmos w=20u l=0.5u
+xop3 otm otm avdd avdd sg13_lv_pmos w=20u l=0.5u
+xop4 vc_hi otm avdd avdd sg13_lv_pmos w=20u l=0.5u
+xopu otm boost avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * vc_hi decoupling: bit 9 draws about 1 pC when its cascode gate is switched on
 xcvh vc_hi avss cap_cmim w=80u l=80u
 
-* comparator bias, untrimmed 10 uA
-xlp vbp vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=72
+* Comparator bias, 9 uA at mid-range trim. The diode moves with the trim, so
+* it runs from 7.9 to 10.5 uA over the range.
+xlp vbp vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=41
 xpb vbp vbp avdd avdd sg13_lv_pmos w=2u l=1u
 
 * power-down clamps
