@@ -1,10 +1,10 @@
-* Dertic wake-up: trim search and a code-1 pulse, then power-down with the
-* trim kept, wake, and the first code-1 pulse with set rising 300 ns after wake.
-* The power-down starts a second transient from the DC state with pd high and
+* Dertic wake-up: trim search and a code-1 pulse, then three power-downs with the trim kept, each followed by a wake and one first pulse at code 1, 64 and 1023
+* Each power-down starts a fresh transient from the DC state with pd high and
 * the kept trim. Every line is pulled to a rail in power-down, so this is the
 * state that any quiet power-down longer than a few microseconds ends in. A
 * literal 1 ms at the 1 ns step that the stop latch needs would take about
-* 70 CPU-minutes.
+* 70 CPU-minutes. The code of the first pulse is loaded in power-down and
+* held through the wake, and Set rises 300 ns after the wake.
 .include benches/fixture.inc
 
 .control
@@ -23,8 +23,10 @@ let code_value = 1
 source benches/fire.ctl
 set before = "$&pulse_width"
 set kept = "$&search_trim"
+let before_ns = $before * 1e9
+let trim = $kept
 
-* power-down, trim kept
+* code 1
 alter vpd dc = $&supply
 alter iiref dc = 0
 let run_length = 2u
@@ -33,8 +35,6 @@ source benches/wake.ctl
 let set_max = 1u
 source benches/pulse.ctl
 let width_ns = pulse_width * 1e9
-let before_ns = $before * 1e9
-let trim = $kept
 let t_next = pulse_fall + 40n
 source benches/release.ctl
 
@@ -43,7 +43,46 @@ if pulse_width > 0 & before_ns > 0
   let shift_pct = abs(width_ns / before_ns - 1) * 100
   print trim before_ns width_ns error_pct shift_pct
 else
-  echo "wake: a pulse is missing"
+  echo "wake: the code-1 pulse is missing"
+end
+
+* code 64
+let code_value = 64
+source benches/setcode.ctl
+alter vpd dc = $&supply
+alter iiref dc = 0
+let run_length = 1u
+source benches/start.ctl
+source benches/wake.ctl
+let set_max = 100n
+source benches/pulse.ctl
+let t_next = set_limit
+source benches/release.ctl
+
+if pulse_width > 0
+  let code64_width_ns = pulse_width * 1e9
+  let code64_error_pct = abs(code64_width_ns / (500 / 64) - 1) * 100
+  print code64_width_ns code64_error_pct
+else
+  echo "wake: the code-64 pulse is missing"
+end
+
+* code 1023
+let code_value = 1023
+source benches/setcode.ctl
+alter vpd dc = $&supply
+alter iiref dc = 0
+let run_length = 1u
+source benches/start.ctl
+source benches/wake.ctl
+let set_max = 40n
+source benches/pulse.ctl
+
+if pulse_width > 0
+  let code1023_width_ns = pulse_width * 1e9
+  print code1023_width_ns
+else
+  echo "wake: the code-1023 pulse is missing"
 end
 .endc
 .end

@@ -183,22 +183,31 @@ xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=6.4u
 
 * Boost help for the bits 6 to 9 lines. At wake vp_h cannot move until its
 * one-LSB replica runs, so every boost here hangs from vph_b, a boost copy of
-* vp_h driven by 32 replicas on the vg_lo boost copy.
+* vp_h driven by 32 replicas on the vg_lo and vc_lo boost copies. Their
+* cascodes sit on vcb, which is at avss between boosts, because vgb_lo
+* floats near 0.2 V on the leakage of its feed and the replicas would draw
+* 150 nA in power-down at ff_hot.
 xrepb rpb vgb_lo avss avss sg13_lv_nmos w=5u l=16u m=32
-xrepcb vph_b vc_lo rpb avss sg13_lv_nmos w=1u l=1u m=32
+xrepcb rpc vcb rpb avss sg13_lv_nmos w=1u l=1u m=32
 xphb vph_b vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=32
 xphn vp_h tg vph_b avss sg13_lv_nmos w=1u l=0.13u
 xphp vp_h tg_b vph_b avdd sg13_lv_pmos w=1u l=0.13u
-* weak, like the vg_lo copy pull-down, because it overlaps the gate opening
-xphu vph_b boost avdd avdd sg13_lv_pmos w=0.3u l=1u
+* The replicas leak about 5 nA/um at ff_hot with their gates at avss, so they
+* reach vph_b through a switch that is open between boosts.
+xrps vph_b boost rpc avss sg13_lv_nmos w=4u l=0.13u
 
-* vg_hi boost, sixteen times its feed and diode. The copy's cascode takes the
-* vc_hi level from dchb, which is up well before the line itself.
+* vg_hi boost, a diode of its own at sixteen times the line's feed and diode,
+* joined to vg_hi by the same gate as the vg_lo copy. Its cascode takes the
+* vc_hi level from dchb, which is up well before the line itself. The copy
+* keeps its gate charge when it lets go, because a copy that hung from vg_hi
+* by its drain dropped the line by 6 mV as its drain collapsed.
 xfhb fhb vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=64
-xsfhb vg_hi boost fhb avss sg13_lv_nmos w=4u l=0.13u
-xdhbc dhb dchb xd_hb avss sg13_lv_nmos w=6.6u l=0.5u m=16
-xdhb xd_hb vg_hi avss avss sg13_lv_nmos w=3.3u l=2u m=16
-xsdhb vg_hi boost dhb avss sg13_lv_nmos w=4u l=0.13u
+xsfhb vgb_hi feed_on_b fhb avdd sg13_lv_pmos w=8u l=0.13u
+xdhbc vgb_hi dchb xd_hb avss sg13_lv_nmos w=6.6u l=0.5u m=16
+xdhb xd_hb vgb_hi avss avss sg13_lv_nmos w=3.3u l=2u m=16
+xhgn vg_hi tg vgb_hi avss sg13_lv_nmos w=8u l=0.13u
+xhgp vg_hi tg_b vgb_hi avdd sg13_lv_pmos w=8u l=0.13u
+xhpd vgb_hi boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 
 * vc_hi boost. The copy makes the level on a node of its own, from a feed on
 * vp_b that is up at once, and a follower drives the 9.6 pF of the line to it
@@ -208,15 +217,17 @@ xfchb fchb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=4
 xsfchb dchb boost_b fchb avdd sg13_lv_pmos w=2u l=0.13u
 xvhbt dchb dchb zc_hb avss sg13_lv_nmos w=1.1u l=0.5u m=8
 xvhbb zc_hb dchb avss avss sg13_lv_nmos w=0.5u l=6.4u m=8
+xdchpd dchb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 
 * follower: NMOS pair, PMOS mirror, tail on the vg_lo boost copy
 xotl otl vgb_lo avss avss sg13_lv_nmos w=4u l=4u m=32
 xots otc boost otl avss sg13_lv_nmos w=20u l=0.13u
 xop1 otm dchb otc avss sg13_lv_nmos w=20u l=0.5u
 xop2 vc_hi vc_hi otc avss sg13_lv_nmos w=20u l=0.5u
-xop3 otm otm avdd avdd sg13_lv_pmos w=20u l=0.5u
-xop4 vc_hi otm avdd avdd sg13_lv_pmos w=20u l=0.5u
-xopu otm boost avdd avdd sg13_lv_pmos w=1u l=0.13u
+xop3 otm otm ots avdd sg13_lv_pmos w=20u l=0.5u
+xop4 vc_hi otm ots avdd sg13_lv_pmos w=20u l=0.5u
+* supply switch, so the follower leaks only through a stack between boosts
+xops ots boost_b avdd avdd sg13_lv_pmos w=20u l=0.25u
 
 * vc_hi decoupling: bit 9 draws about 1 pC when its cascode gate is switched on
 xcvh vc_hi avss cap_cmim w=80u l=80u
