@@ -1,4 +1,4 @@
-* Dertic wake-up: trim search and a code-1 pulse, then three power-downs with the trim kept, each followed by a wake and one first pulse at code 1, 64 and 1023
+* Dertic wake-up: first pulses at codes 1, 64 and 1023 after power-downs with the trim kept
 * Each power-down starts a fresh transient from the DC state with pd high and
 * the kept trim. Every line is pulled to a rail in power-down, so this is the
 * state that any quiet power-down longer than a few microseconds ends in. A
@@ -23,8 +23,6 @@ let code_value = 1
 source benches/fire.ctl
 set before = "$&pulse_width"
 set kept = "$&search_trim"
-let before_ns = $before * 1e9
-let trim = $kept
 
 * code 1
 alter vpd dc = $&supply
@@ -35,6 +33,8 @@ source benches/wake.ctl
 let set_max = 1u
 source benches/pulse.ctl
 let width_ns = pulse_width * 1e9
+let before_ns = $before * 1e9
+let trim = $kept
 let t_next = pulse_fall + 40n
 source benches/release.ctl
 

@@ -110,3 +110,50 @@ with "timestep too small, trouble with node iref" at a comparator decision.
 ngspice's default gmin on the tiny reference and trim-leg currents is the
 cause as far as we can tell: with gmin at 1e-13 and rshunt at 1e12 Ohm (1 pA
 per node) every one of them ran through, and the widths moved by under 0.05%.
+
+Bits 6 to 9 dead after a wake
+-----------------------------
+The boost mirrors of the bits 6 to 9 lines took their gate from vp_h, and
+vp_h hung from one LSB replica with 2.5 pF of mirror gates on it. At wake it
+had not moved when the boost ended, so vc_hi charged its 9.6 pF from 1.84 uA.
+In a bias and DAC wake run at tt (trim 32, bits 6 to 9 on, exploration deck)
+vc_hi was at 2.5 mV and bit 6 at 0.1% of its current 300 ns after the wake.
+Every bits 6 to 9 boost now hangs from vph_b, a boost copy of vp_h driven by
+32 replicas on the vg_lo and vc_lo boost copies, vp_h joins vph_b during the
+boost, and a follower drives vc_hi to a copy of its self-cascode. In the same
+run bit 6 came to within 0.95% at 300 ns.
+
+A boost copy hung by its drain kicked vg_hi
+-------------------------------------------
+The first vg_hi boost copy shared its gate with the line and was switched at
+its drain. When the boost ended, its drain collapsed under a gate that was
+still on vg_hi and took 6 mV off the line, which left bit 6 2.5% low at
+300 ns (exploration deck, tt). The copy is now a diode on a node of its own,
+joined to vg_hi by a transmission gate as the vg_lo copy is, so it keeps its
+own charge when it lets go. Bit 6 then came to within 0.5% at 300 ns.
+
+Boost devices leaked in power-down
+----------------------------------
+With the replicas of vph_b on the vg_lo boost copy and the vc_hi follower's
+mirror held at avdd, the bias block drew 0.78 uA in power-down at ff_hot
+against 0.36 uA before (DC run of the bias alone). The vg_lo boost copy floats
+near 0.2 V on the leakage of its feed, and lv NMOS leak about 5 nA/um there
+with their gates at avss. The replicas' cascodes now sit on vcb, which is at
+avss between boosts, they reach vph_b through a switch, and the follower
+hangs from a supply switch. The block came back to 0.40 uA.
+
+A shared supply switch moved the vg_hi boost
+--------------------------------------------
+Putting the vp_h copy and the vg_hi boost feed behind one PMOS supply switch
+cut their leakage, but the switch's drop set the copy against the line's own
+mirrors, and bit 6 came out 2.1% high at 300 ns after wake (exploration deck,
+tt). The switch now sits in the replicas' drain path, where its drop does not
+matter.
+
+A wide single reference did not mirror by its width
+---------------------------------------------------
+With the trim legs moved to 50 uA, the PMOS references were first made a
+single 35.4 um device, and the bits 0 to 5 line then ran at 4.7 times the
+current that the width ratio to its 2 um fingers gives (DC run at tt). We did
+not find the cause in the model. Both references are now built of the feeds'
+own 2u/0.5u fingers (16 of them), which mirror as expected.

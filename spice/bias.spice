@@ -193,8 +193,10 @@ xphb vph_b vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=32
 xphn vp_h tg vph_b avss sg13_lv_nmos w=1u l=0.13u
 xphp vp_h tg_b vph_b avdd sg13_lv_pmos w=1u l=0.13u
 * The replicas leak about 5 nA/um at ff_hot with their gates at avss, so they
-* reach vph_b through a switch that is open between boosts.
-xrps vph_b boost rpc avss sg13_lv_nmos w=4u l=0.13u
+* reach vph_b through a switch that is open between boosts. It is wide
+* because the replicas sit near the edge of saturation, and a drop of 0.17 V
+* across it set the boost level of vp_h 1 mV high.
+xrps vph_b boost rpc avss sg13_lv_nmos w=32u l=0.13u
 
 * vg_hi boost, a diode of its own at sixteen times the line's feed and diode,
 * joined to vg_hi by the same gate as the vg_lo copy. Its cascode takes the
@@ -202,7 +204,8 @@ xrps vph_b boost rpc avss sg13_lv_nmos w=4u l=0.13u
 * keeps its gate charge when it lets go, because a copy that hung from vg_hi
 * by its drain dropped the line by 6 mV as its drain collapsed.
 xfhb fhb vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=64
-xsfhb vgb_hi feed_on_b fhb avdd sg13_lv_pmos w=8u l=0.13u
+* NMOS, so the feed's drain sits near vg_hi as the line feed's does
+xsfhb vgb_hi feed_on fhb avss sg13_lv_nmos w=8u l=0.13u
 xdhbc vgb_hi dchb xd_hb avss sg13_lv_nmos w=6.6u l=0.5u m=16
 xdhb xd_hb vgb_hi avss avss sg13_lv_nmos w=3.3u l=2u m=16
 xhgn vg_hi tg vgb_hi avss sg13_lv_nmos w=8u l=0.13u

@@ -1,4 +1,4 @@
-* Dertic bias and DAC, bit-0 settling after trim steps 32, 48, 40
+* Dertic bias and DAC, bit-0 settling after trim steps 32, 48, 40, and the step at both ends of the trim range
 
 .include spice/bias.spice
 .include spice/dac.spice
@@ -13,19 +13,24 @@ rref iref 0 1meg
 cref iref 0 100f
 
 * Trim 32, then 48, 40 without boost, then back to 32 and the same two
-* steps with a 150 ns boost from each trim change, and last a step down to
-* trim 0 without boost, where the line runs at its lowest current.
+* steps with a 150 ns boost from each trim change, then a step down to trim 0
+* without boost, where the line runs at its lowest current, and last trims 1,
+* 62 and 63 with boost for the step at each end.
 vpd_in pd_in 0 0
 vbo_in boost_in 0 pwl(0 0 5u 0 5.0002u {vdd} 5.15u {vdd} 5.1502u 0
-+ 6.5u 0 6.5002u {vdd} 6.65u {vdd} 6.6502u 0)
-vt0_in trim0_in 0 0
-vt1_in trim1_in 0 0
-vt2_in trim2_in 0 0
++ 6.5u 0 6.5002u {vdd} 6.65u {vdd} 6.6502u 0
++ 9.5u 0 9.5002u {vdd} 9.65u {vdd} 9.6502u 0
++ 10.3u 0 10.3002u {vdd} 10.45u {vdd} 10.4502u 0
++ 11.1u 0 11.1002u {vdd} 11.25u {vdd} 11.2502u 0)
+vt0_in trim0_in 0 pwl(0 0 9.5u 0 9.5002u {vdd} 10.3u {vdd} 10.3002u 0
++ 11.1u 0 11.1002u {vdd})
+vt1_in trim1_in 0 pwl(0 0 10.3u 0 10.3002u {vdd})
+vt2_in trim2_in 0 pwl(0 0 10.3u 0 10.3002u {vdd})
 vt3_in trim3_in 0 pwl(0 0 2u 0 2.0002u {vdd} 3.5u {vdd} 3.5002u 0
-+ 6.5u 0 6.5002u {vdd} 8u {vdd} 8.0002u 0)
++ 6.5u 0 6.5002u {vdd} 8u {vdd} 8.0002u 0 10.3u 0 10.3002u {vdd})
 vt4_in trim4_in 0 pwl(0 0 0.5u 0 0.5002u {vdd} 2u {vdd} 2.0002u 0
-+ 5u 0 5.0002u {vdd} 6.5u {vdd} 6.5002u 0)
-vt5_in trim5_in 0 pwl(0 {vdd} 8u {vdd} 8.0002u 0)
++ 5u 0 5.0002u {vdd} 6.5u {vdd} 6.5002u 0 10.3u 0 10.3002u {vdd})
+vt5_in trim5_in 0 pwl(0 {vdd} 8u {vdd} 8.0002u 0 10.3u 0 10.3002u {vdd})
 vcode_in code_in 0 0
 
 xbpd pd pd_in dvdd 0 sg13g2_buf_2
@@ -63,7 +68,7 @@ rtail tail 0 10k
 
 .control
 save i(vd0)
-tran 1n 9.5u 0 1n
+tran 1n 11.9u 0 1n
 let i0 = -i(vd0)
 
 * final values, last 100 ns of each hold
@@ -73,12 +78,18 @@ let i40 = -1e30
 let i48b = -1e30
 let i40b = -1e30
 let i0t = -1e30
+let i1t = -1e30
+let i62t = -1e30
+let i63t = -1e30
 meas tran i32 avg i0 from=4.9u to=5u
 meas tran i48 avg i0 from=1.9u to=2u
 meas tran i40 avg i0 from=3.4u to=3.5u
 meas tran i48b avg i0 from=6.4u to=6.5u
 meas tran i40b avg i0 from=7.9u to=8u
 meas tran i0t avg i0 from=9.4u to=9.5u
+meas tran i1t avg i0 from=10.2u to=10.3u
+meas tran i62t avg i0 from=11u to=11.1u
+meas tran i63t avg i0 from=11.8u to=11.9u
 
 * last exit from a 0.1% band around each final value
 let e48 = abs(i0 / i48 - 1)
@@ -146,6 +157,18 @@ end
 if t40b > 0
   let value = (t40b - 6.5u) * 1e9
   echo "settle_48_40_boost_ns = $&value"
+end
+
+* width step in percent at each end of the range
+if i0t > 0 & i1t > 0
+  let value = (i1t / i0t - 1) * 100
+  echo "step_0_1_pct = $&value"
+end
+if i62t > 0 & i63t > 0
+  let value = (i63t / i62t - 1) * 100
+  echo "step_62_63_pct = $&value"
+  let value = i63t * 1e6
+  echo "i_lsb_63_ua = $&value"
 end
 .endc
 .end
