@@ -57,7 +57,7 @@ Ports
      - power-down, active high; every current off
    * - boost
      - in
-     - high for 150 ns at each wake and after every trim change
+     - high for 250 ns at each wake and for 150 ns after every trim change
    * - set
      - in
      - high discharges the node, low recharges it; at least 35 ns low
@@ -66,8 +66,9 @@ Ports
      - width code, changed only while set is low
    * - trim[5:0]
      - in
-     - DAC unit current, 0.125 uA x (114 + trim) in the reference, so about
-       +25% to -16% of width with steps under 0.8%
+     - DAC unit current. Each bit moves its units from the reference diode
+       to the legs, so the legs carry 50 uA x (200 + trim) / (259 - trim),
+       about +26% to -21% of width from mid-range in steps near 0.75%
    * - pulse
      - out
      - output pulse into the 200 fF switch gate

@@ -72,10 +72,12 @@ in ``doc/review_runs.rst``.
      - medium
      - The trim range and the search timeout miss the capacitor and supply
        crossing.
-     - Trim law 114 plus 0 to 63 units, about +25% to -16% of width with
-       steps under 0.8%, and a 150-cycle timeout in the search.
-     - The model sweep and the logic cases come with the model and the
-       logic. The crossed-corner runs are still to be made.
+     - A trim that moves units between the reference diode and the legs,
+       (200 + trim) / (259 - trim), about +26% to -21% of width in steps
+       near 0.75%, and a 150-cycle timeout in the search.
+     - ``code1`` at the eight crossings in ``review/crossed.toml``, which
+       land between trim 10 and 55. The model sweep and the logic cases
+       come with the model and the logic.
    * - 8
      - medium
      - The codes budget does not close with an integer search and small

@@ -17,9 +17,9 @@ vmref irefm iref 0
 rref iref 0 1meg
 cref iref 0 100f
 
-* pd falls at 2 us, boost high for 150 ns from the same edge
+* pd falls at 2 us, boost high for 250 ns from the same edge
 vpd_in pd_in 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
-vbo_in boost_in 0 pwl(0 0 2u 0 2.0002u {vdd} 2.15u {vdd} 2.1502u 0)
+vbo_in boost_in 0 pwl(0 0 2u 0 2.0002u {vdd} 2.25u {vdd} 2.2502u 0)
 vt_lo trim_lo 0 0
 vt_hi trim_hi 0 {vdd}
 vcode_in code_in 0 0
