@@ -25,9 +25,11 @@ source benches/fire.ctl
 set before = "$&pulse_width"
 set kept = "$&search_trim"
 
-* steady code 64, for the share of the wake in the first pulse
+* Steady code 64, for the share of the wake in the first pulse. The second
+* pulse is taken, because the first follows the switching of bit 6.
 let code_value = 64
 let set_max = 100n
+source benches/fire.ctl
 source benches/fire.ctl
 set steady64 = "$&pulse_width"
 

@@ -117,11 +117,12 @@ The boost mirrors of the bits 6 to 9 lines took their gate from vp_h, and
 vp_h hung from one LSB replica with 2.5 pF of mirror gates on it. At wake it
 had not moved when the boost ended, so vc_hi charged its 9.6 pF from 1.84 uA.
 In a bias and DAC wake run at tt (trim 32, bits 6 to 9 on, exploration deck)
-vc_hi was at 2.5 mV and bit 6 at 0.1% of its current 300 ns after the wake.
+vc_hi was at 2.5 mV and bit 6 at 0.02% of its current 300 ns after the wake.
 Every bits 6 to 9 boost now hangs from vph_b, a boost copy of vp_h driven by
 32 replicas on the vg_lo and vc_lo boost copies, vp_h joins vph_b during the
 boost, and a follower drives vc_hi to a copy of its self-cascode. In the same
-run bit 6 came to within 0.95% at 300 ns.
+run bit 6 came to within 0.95% at 300 ns, and to 0.5% once the two drops
+below were removed.
 
 A boost copy hung by its drain kicked vg_hi
 -------------------------------------------
@@ -157,3 +158,27 @@ single 35.4 um device, and the bits 0 to 5 line then ran at 4.7 times the
 current that the width ratio to its 2 um fingers gives (DC run at tt). We did
 not find the cause in the model. Both references are now built of the feeds'
 own 2u/0.5u fingers (16 of them), which mirror as expected.
+
+Switch drops offset the bits 6 to 9 boost
+-----------------------------------------
+Two switches in the boost path dropped enough to move its level. The PMOS
+feed switch of the vg_hi copy dropped 0.32 V, so the copy's feed ran with
+less drain voltage than the line's and vg_hi landed low. The replicas of
+vph_b reached it through a 0.17 V drop, and since they sit near the edge of
+saturation they ran about 2% short, which set vp_h 1 mV high. In the
+exploration deck at tt, trim 34, bit 6 was 0.92% low at 300 ns. The feed
+switch is now an NMOS with its source near vg_hi, and the replica switch is
+eight times wider, which brought bit 6 to 0.50%.
+
+The first pulse at code 64 was long at ss_hot
+---------------------------------------------
+With a 150 ns boost at wake, the first code-64 pulse at ss_hot and trim 42
+came out 5.3% long against a steady 1.3% (whole generator at a fixed trim,
+exploration deck), because every stage of the chain slews from a rail and
+vg_hi only starts once vg_lo, vph_b and vc_hi are up, about 100 ns into the
+boost at ss_hot. Head starts for vph_b and vg_hi in a first phase of the
+boost brought it to 4.2% at the price of the bits 0 to 5 line. The boost at
+wake is now 250 ns, and the same pulse came out 2.2% long. After a trim
+change the boost stays 150 ns, since the lines start close to their levels
+there.
+
