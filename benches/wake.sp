@@ -4,8 +4,7 @@
 * state that any quiet power-down longer than a few microseconds ends in. A
 * literal 1 ms at the 1 ns step that the stop latch needs would take about
 * 70 CPU-minutes. The code of the first pulse is loaded in power-down and
-* held through the wake, and Set rises 300 ns after the wake. A steady
-* code-64 pulse before the power-downs gives the wake's own share.
+* held through the wake, and Set rises 300 ns after the wake.
 .include benches/fixture.inc
 
 .control
@@ -24,14 +23,6 @@ let code_value = 1
 source benches/fire.ctl
 set before = "$&pulse_width"
 set kept = "$&search_trim"
-
-* Steady code 64, for the share of the wake in the first pulse. The second
-* pulse is taken, because the first follows the switching of bit 6.
-let code_value = 64
-let set_max = 100n
-source benches/fire.ctl
-source benches/fire.ctl
-set steady64 = "$&pulse_width"
 
 * code 1
 let code_value = 1
@@ -70,12 +61,10 @@ source benches/pulse.ctl
 let t_next = set_limit
 source benches/release.ctl
 
-let steady64_ns = $steady64 * 1e9
-if pulse_width > 0 & steady64_ns > 0
+if pulse_width > 0
   let code64_width_ns = pulse_width * 1e9
   let code64_error_pct = abs(code64_width_ns / (500 / 64) - 1) * 100
-  let code64_shift_pct = abs(code64_width_ns / steady64_ns - 1) * 100
-  print steady64_ns code64_width_ns code64_error_pct code64_shift_pct
+  print code64_width_ns code64_error_pct
 else
   echo "wake: the code-64 pulse is missing"
 end
