@@ -182,3 +182,15 @@ wake is now 250 ns, and the same pulse came out 2.2% long. After a trim
 change the boost stays 150 ns, since the lines start close to their levels
 there.
 
+
+Code 64 moved with the corner
+-----------------------------
+The first wake runs with codes 64 missed at ss_cold (3.2%) and ff_hot (5.7%)
+while the wake itself added under 1%. Code 64 in steady state was 7.5%
+short at ss_cold and long at ff_hot (whole generator at a fixed trim,
+exploration deck), because the 4-LSB line diode of bits 6 to 9 ran at three
+times the bits' current density, and bit 6 moved from 62.3 to 68.3 LSB over
+the corners (DC run of bias and DAC, drains at 0.45 V). The line diode is now
+one bit finger under one cascode finger at 16 LSB, and bit 6 stays within
+63.9 to 66.1 LSB. Steady code 64 then came to within 1.7% at tt, ss_cold,
+ss_hot and ff_hot.

@@ -44,7 +44,7 @@ xti5p trim5_b trim5 avdd avdd sg13_lv_pmos w=1u l=0.13u
 *   I_t = 50 uA x (200 + trim) / (259 - trim).
 * A unit moved changes both sides, which keeps the step near 0.89% of current
 * over the whole range (0.76% of width, the bits following the line current
-* with an exponent near 0.86) and covers a width ratio of 1.52 from trim 4
+* with an exponent near 0.86) and covers a width ratio of 1.50 from trim 4
 * to 59.
 * The legs carry no cascode. At 1.08 V and ss the PMOS references sit near
 * 0.45 V, too low for a cascoded leg, and a leg drain within 0.3 V of the
