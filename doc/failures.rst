@@ -190,7 +190,19 @@ while the wake itself added under 1%. Code 64 in steady state was 7.5%
 short at ss_cold and long at ff_hot (whole generator at a fixed trim,
 exploration deck), because the 4-LSB line diode of bits 6 to 9 ran at three
 times the bits' current density, and bit 6 moved from 62.3 to 68.3 LSB over
-the corners (DC run of bias and DAC, drains at 0.45 V). The line diode is now
-one bit finger under one cascode finger at 16 LSB, and bit 6 stays within
-63.9 to 66.1 LSB. Steady code 64 then came to within 1.7% at tt, ss_cold,
-ss_hot and ff_hot.
+the corners (DC run of bias and DAC, drains at 0.45 V). A diode of one bit
+finger under one cascode finger at 16 LSB kept bit 6 within 63.9 to 66.1 LSB,
+and steady code 64 came to within 1.7% at tt, ss_cold, ss_hot and ff_hot, but
+it cost too much supply current (below). The line diode is now half a bit
+finger at 8 LSB, widened to 5.8u against the narrow-width effect, and bit 6
+stays within 64.3 to 66.7 LSB.
+
+Supply current over the limit
+-----------------------------
+``supply`` at tt (trim 63) came to 513 uA against 500 uA. Moving the trim
+units between the diode and the legs puts the legs near the 50 uA of the
+reference, 77 uA at trim 63 against 27 uA with the old legs (DC run of the
+bias), and the 16-LSB line diode of bits 6 to 9 added 27 uA more. The line
+diode went back to 8 LSB. Scaling the legs' units down against the diode's
+would save about 38 uA more, but it changes the trim's corner spread and
+needs the crossings run again.

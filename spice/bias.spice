@@ -168,15 +168,16 @@ xcbpd vcb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 xrep rp vg_lo avss avss sg13_lv_nmos w=5u l=16u
 xrepc vp_h vc_lo rp avss sg13_lv_nmos w=1u l=1u
 xph vp_h vp_h avdd avdd sg13_lv_pmos w=4u l=2u
-xfh vg_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=16
+xfh vg_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=8
 
-* Line diode, 16 LSB, one bit finger under one cascode finger, so it runs at
-* the bits' own density. Bit 6 then stays within 63.9 to 66.1 LSB over the
-* corners, against 62.3 to 68.3 with a 4-LSB diode at three times the
-* density. It is 1.5% wider than a bit finger, which sets bit 6 near 65 LSB
-* and so takes up part of the fixed delay that lengthens code 64.
-xdhc vg_hi vc_hi xd_hi avss sg13_lv_nmos w=20.3u l=0.5u
-xdh xd_hi vg_hi avss avss sg13_lv_nmos w=10.15u l=2u
+* Line diode, 8 LSB, half a bit finger under half a cascode finger, so it
+* runs near the bits' own density. Bit 6 then stays within about 64 to 67 LSB
+* over the corners, against 62.3 to 68.3 with a 4-LSB diode at three times
+* the density. Its width (5.8u rather than 5u) was set in simulation for bit
+* 6 near 65 LSB, which takes up part of the fixed delay that lengthens
+* code 64, because at 5u the narrow-width effect puts bit 6 near 77 LSB.
+xdhc vg_hi vc_hi xd_hi avss sg13_lv_nmos w=11.6u l=0.5u
+xdh xd_hi vg_hi avss avss sg13_lv_nmos w=5.8u l=2u
 
 * cascode line, bits 6 to 9, 1 LSB
 xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u
@@ -200,7 +201,7 @@ xphp vp_h tg_b vph_b avdd sg13_lv_pmos w=1u l=0.13u
 * across it set the boost level of vp_h 1 mV high.
 xrps vph_b boost rpc avss sg13_lv_nmos w=32u l=0.13u
 
-* vg_hi boost, a diode of its own at four times the line's feed and diode,
+* vg_hi boost, a diode of its own at eight times the line's feed and diode,
 * joined to vg_hi by the same gate as the vg_lo copy. Its cascode takes the
 * vc_hi level from dchb, which is up well before the line itself. The copy
 * keeps its gate charge when it lets go, because a copy that hung from vg_hi
@@ -208,8 +209,8 @@ xrps vph_b boost rpc avss sg13_lv_nmos w=32u l=0.13u
 xfhb fhb vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=64
 * NMOS, so the feed's drain sits near vg_hi as the line feed's does
 xsfhb vgb_hi feed_on fhb avss sg13_lv_nmos w=8u l=0.13u
-xdhbc vgb_hi dchb xd_hb avss sg13_lv_nmos w=20.3u l=0.5u m=4
-xdhb xd_hb vgb_hi avss avss sg13_lv_nmos w=10.15u l=2u m=4
+xdhbc vgb_hi dchb xd_hb avss sg13_lv_nmos w=11.6u l=0.5u m=8
+xdhb xd_hb vgb_hi avss avss sg13_lv_nmos w=5.8u l=2u m=8
 xhgn vg_hi tg vgb_hi avss sg13_lv_nmos w=8u l=0.13u
 xhgp vg_hi tg_b vgb_hi avdd sg13_lv_pmos w=8u l=0.13u
 xhpd vgb_hi boost_b avss avss sg13_lv_nmos w=0.3u l=1u
