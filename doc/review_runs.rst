@@ -11,50 +11,50 @@ Trim steps and wake (findings 1, 2, 5 and case 11)
 --------------------------------------------------
 
 ``bias_trim`` steps the trim from 32 to 48, to 40 and to 0 in one transient,
-first without and then with a 150 ns boost after each change, and measures
-the bit-0 current into 0.6 V. Settling is to 0.1% of the final current, and
-the time constant comes from the tail between 1% and 0.1%.
+first without and then with a 150 ns boost after each change, then goes to
+trims 1, 62 and 63 with boost, and measures the bit-0 current into 0.6 V.
+Settling is to 0.1% of the final current, the time constant comes from the
+tail between 1% and 0.1%, and the step is the change of bit-0 current from
+trim 0 to 1 and from 62 to 63, which is the width step. These runs are from
+this trim law (units moved between the reference diode and the legs).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_cold
      - ss_hot
-     - ff_hot
-   * - I_lsb at trim 0, 32, 40, 48 (uA)
-     - 1.415, 1.744, 1.827, 1.909
-     - 1.342, 1.644, 1.720, 1.795
-     - 1.310, 1.611, 1.687, 1.761
-     - 1.489, 1.845, 1.935, 2.023
+     - ff_cold
+   * - I_lsb at trim 0, 32, 40, 48, 63 (uA)
+     - 1.370, 1.730, 1.835, 1.946, 2.178
+     - 1.286, 1.619, 1.717, 1.819, 2.034
+     - 1.461, 1.849, 1.962, 2.082, 2.331
+   * - step at trim 0 to 1 and 62 to 63 (%)
+     - 0.758, 0.763
+     - 0.743, 0.756
+     - 0.765, 0.767
    * - settling 32 to 48, no boost (ns)
-     - 358
-     - 331
-     - 435
-     - 398
+     - 378
+     - 456
+     - 316
    * - settling 40 to 0, no boost (ns)
-     - 519
-     - 484
-     - 630
-     - 573
+     - 542
+     - 653
+     - 453
    * - line time constant at trim 48 and 0 (ns)
-     - 74, 90
-     - 71, 87
-     - 90, 109
-     - 80, 95
+     - 74, 91
+     - 89, 111
+     - 61, 74
    * - settling 32 to 48 and 48 to 40 with boost (ns)
-     - 248, 245
-     - 228, 229
-     - 317, 317
-     - 213, 214
+     - 233, 233
+     - 283, 282
+     - 258, 263
 
-The line time constant at trim 0 is 109 ns at ss_hot, over the plan's 100 ns.
-With the boost after every trim change the current still settles inside
-320 ns, so the search's 500 ns wait holds at every corner (row
-``trim_step_settle`` of the whole run).
+The line time constant at trim 0 is 111 ns at ss_hot, over the plan's
+100 ns. With the boost after every trim change the current settles inside
+290 ns, so the search's 500 ns wait holds (row ``trim_step_settle``).
 
-``bias_wake`` powers the bias and DAC down, then wakes them with a 150 ns
+``bias_wake`` powers the bias and DAC down, then wakes them with a 250 ns
 boost, with the steering block loading the DAC.
 
 .. list-table::
@@ -62,30 +62,21 @@ boost, with the steering block loading the DAC.
 
    * - Figure
      - tt
-     - ss_cold
      - ss_hot
-     - ff_hot
    * - bit-0 current within 0.1% after wake (ns)
-     - 396
-     - 421
-     - 563
-     - 350
+     - 327
+     - 395
    * - bit-0 current error at 300 ns (%)
-     - 0.33
-     - 0.46
-     - 1.30
-     - 0.23
+     - 0.21
+     - 0.54
    * - bias, DAC and steering current in power-down (uA)
-     - 0.024
-     - 0.001
-     - 0.039
-     - 1.18
+     - 0.027
+     - 0.044
 
-At ss_hot the bit current is still 1.3% off at 300 ns, above the plan's 0.5%
+At ss_hot bit 0 is still 0.54% off at 300 ns, just over the plan's 0.5%
 budget for the first pulse. The first code-1 pulse of the whole generator
-(``wake``) averages the current over its 500 ns and comes within 0.05% of
-500 ns at ss_hot (0.25% at ss_cold), so the row holds, but the block figure
-misses its budget.
+averages the current over its 500 ns and moves by under 0.07% at every
+corner (``wake``, below).
 
 Line steps from bits 6 to 9 (finding 4)
 ---------------------------------------
@@ -205,6 +196,80 @@ The repeat bench (finding 9) runs set at 9.99 MHz with 65 ns high, so its
 phase walks against any 200 MHz clock, and prints the smallest margin of Set
 high over the pulse. That margin and the spread are rows of the whole run.
 
+Trim range at the crossings (finding 20)
+----------------------------------------
+
+``code1`` (trim search, then one code-1 pulse) runs at the eight crossings of
+the supply and temperature ranges with the process and passive corners in
+``review/crossed.toml``, and at the five locked corners. Every one must land
+at least four steps inside the range, at trim 4 to 59.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - Landed trim
+     - Code 1 (ns)
+   * - ss_hot_1v32
+     - ss, 1.32 V, 85 C, wcs
+     - 55
+     - 499.98
+   * - ss_cold_1v32
+     - ss, 1.32 V, -20 C, wcs
+     - 48
+     - 502.51
+   * - ff_hot_wcs
+     - ff, 1.32 V, 85 C, wcs
+     - 52
+     - 500.45
+   * - ff_cold_wcs
+     - ff, 1.32 V, -20 C, wcs
+     - 48
+     - 500.49
+   * - ss_hot
+     - ss, 1.08 V, 85 C, wcs
+     - 42
+     - 499.32
+   * - ss_cold
+     - ss, 1.08 V, -20 C, wcs
+     - 38
+     - 502.24
+   * - tt
+     - tt, 1.2 V, 27 C, typical
+     - 33
+     - 502.66
+   * - ff_hot
+     - ff, 1.32 V, 85 C, bcs
+     - 27
+     - 501.71
+   * - ff_cold
+     - ff, 1.32 V, -20 C, bcs
+     - 23
+     - 500.85
+   * - ss_hot_bcs
+     - ss, 1.08 V, 85 C, bcs
+     - 17
+     - 498.95
+   * - ss_cold_bcs
+     - ss, 1.08 V, -20 C, bcs
+     - 13
+     - 500.64
+   * - ff_hot_1v08
+     - ff, 1.08 V, 85 C, bcs
+     - 13
+     - 500.75
+   * - ff_cold_1v08
+     - ff, 1.08 V, -20 C, bcs
+     - 10
+     - 502.75
+
+The landings span trim 10 to 55, with 6 and 4 steps to spare beyond the
+four that must be kept. The first cut ended at 63 at ss_hot_1v32 and at 6 at
+ff_hot_1v08. The crossings need a width ratio of about 1.41 at trim 0 (from
+516 ns at ff_cold_1v08 to 726 ns at ss_hot_1v32, fixed-trim runs of the first
+cut), and trim 4 to 59 now covers 1.50.
+
 CPU time (finding 10)
 ---------------------
 
@@ -252,3 +317,8 @@ and supply about 50 s per microsecond), and codes takes 9 minutes at one
 corner against the plan's 4. The whole run took 27 minutes and 202
 CPU-minutes on 8 cores against the plan's 25 minutes. These misses are listed
 in ``signoff/pending`` as ``cpu_budget``.
+
+The table is from before the wake bench fired codes 64 and 1023 after
+power-downs of their own. The new ``wake`` took 290 s of CPU at tt on a
+machine shared with other runs (load near 17), where the earlier bench took
+185 s at a lighter load the same day. It has not been timed alone.
