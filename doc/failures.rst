@@ -203,6 +203,6 @@ Supply current over the limit
 units between the diode and the legs puts the legs near the 50 uA of the
 reference, 77 uA at trim 63 against 27 uA with the old legs (DC run of the
 bias), and the 16-LSB line diode of bits 6 to 9 added 27 uA more. The line
-diode went back to 8 LSB. Scaling the legs' units down against the diode's
-would save about 38 uA more, but it changes the trim's corner spread and
-needs the crossings run again.
+diode went back to 8 LSB, and ``supply`` came to 495 uA. Scaling the legs'
+units down against the diode's would save about 38 uA more, but it changes
+the trim's corner spread and needs the crossings run again.

@@ -67,6 +67,8 @@ The project's own rows from the design review, in the same run:
 |---|---|---|---|---|
 | trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 248 ns | 317 ns, ss_hot | met |
 | idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.004% | 0.036%, ff_hot | met |
+| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | | | new, not yet in a whole run |
+| wake_code1023: first code-1023 pulse 300 ns after wake, width at half supply | 0.3 to 1.5 ns | | | new, not yet in a whole run |
 
 The planted circuit fault (`tests/faults/dac_bit3_units.patch`, bit 3 of the
 DAC with half its units) fails `function_typical` as it should.
