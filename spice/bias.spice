@@ -69,7 +69,7 @@ xl5 t5 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=32
 xl5on vp_t trim5 t5 avss sg13_lv_nmos w=1u l=0.13u
 xl5off vg_ref trim5_b t5 avss sg13_lv_nmos w=1u l=0.13u
 
-* trimmed PMOS reference, 50 uA at mid-range trim
+* trimmed PMOS reference, about 60 uA at mid-range trim
 xpt vp_t vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m={fingers}
 
 * Boost legs, the same set on a gate node of their own. The gate node follows
@@ -238,8 +238,8 @@ xops ots boost_b avdd avdd sg13_lv_pmos w=20u l=0.25u
 * vc_hi decoupling: bit 9 draws about 1 pC when its cascode gate is switched on
 xcvh vc_hi avss cap_cmim w=80u l=80u
 
-* Comparator bias, 9 uA at mid-range trim. The diode moves with the trim, so
-* it runs from 7.9 to 10.5 uA over the range.
+* Comparator bias, near 10 uA at mid-range trim. The diode moves with the
+* trim, so it runs from about 9 to 11 uA over the range.
 xlp vbp vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=41
 xpb vbp vbp avdd avdd sg13_lv_pmos w=2u l=1u
 
