@@ -270,6 +270,54 @@ ff_hot_1v08. The crossings need a width ratio of about 1.41 at trim 0 (from
 516 ns at ff_cold_1v08 to 726 ns at ss_hot_1v32, fixed-trim runs of the first
 cut), and trim 4 to 59 now covers 1.50.
 
+First pulses after wake (finding 16)
+------------------------------------
+
+``wake`` runs the search and a code-1 pulse, then three power-downs with the
+trim kept, each a fresh transient from the DC state with pd high. Every wake
+boosts for 250 ns and fires one pulse with Set rising 300 ns after the wake,
+at code 1, 64 and 1023, the code being loaded in power-down. The shift is the
+first code-1 pulse against the code-1 pulse before the power-downs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - trim
+     - 33
+     - 38
+     - 42
+     - 27
+     - 23
+   * - code 1, error against 500 ns and shift (%)
+     - 0.54, 0.005
+     - 0.49, 0.045
+     - 0.11, 0.029
+     - 0.27, 0.067
+     - 0.13, 0.040
+   * - code 64, error against 500/64 ns (%)
+     - 1.08
+     - 2.55
+     - 0.14
+     - 1.77
+     - 0.12
+   * - code 1023, width at half supply (ns)
+     - 0.745
+     - 1.091
+     - 0.986
+     - 0.418
+     - 0.553
+
+Most of the code-64 error is the steady ratio of bit 6 to bit 0 (64.3 to
+66.7 LSB over the corners). With the first boost of 150 ns the code-64
+pulse at ss_hot was 5.4% long, and code 1023 right after a wake was 14.5 ns
+wide in the first cut.
+
 CPU time (finding 10)
 ---------------------
 
@@ -319,6 +367,7 @@ CPU-minutes on 8 cores against the plan's 25 minutes. These misses are listed
 in ``signoff/pending`` as ``cpu_budget``.
 
 The table is from before the wake bench fired codes 64 and 1023 after
-power-downs of their own. The new ``wake`` took 290 s of CPU at tt on a
-machine shared with other runs (load near 17), where the earlier bench took
-185 s at a lighter load the same day. It has not been timed alone.
+power-downs of their own. The new ``wake`` took 194 to 256 s of CPU at the
+five corners (256 s at tt) on a machine shared with other runs, where the
+earlier bench took 185 s at tt on the same machine. It has not been timed
+alone.
