@@ -314,9 +314,8 @@ first code-1 pulse against the code-1 pulse before the power-downs.
      - 0.553
 
 Most of the code-64 error is the steady ratio of bit 6 to bit 0 (64.3 to
-66.7 LSB over the corners). With the first boost of 150 ns the code-64
-pulse at ss_hot was 5.4% long, and code 1023 right after a wake was 14.5 ns
-wide in the first cut.
+66.7 LSB over the corners). With a boost of 150 ns at wake the code-64
+pulse at ss_hot was 5.4% long.
 
 CPU time (finding 10)
 ---------------------
