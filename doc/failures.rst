@@ -123,3 +123,99 @@ output is held low the moment Set falls and the delay shapes only the rising
 edge. The ``function`` bench prints the output's peak from 1 ns after each
 pulse to the next rise of Set (row ``output_low_after_pulse``): 76.4% of the
 supply at tt before the change, 0.009% after it.
+
+Bits 6 to 9 dead after a wake
+-----------------------------
+The boost mirrors of the bits 6 to 9 lines took their gate from vp_h, and
+vp_h hung from one LSB replica with 2.5 pF of mirror gates on it. At wake it
+had not moved when the boost ended, so vc_hi charged its 9.6 pF from 1.84 uA.
+In a bias and DAC wake run at tt (trim 32, bits 6 to 9 on, exploration deck)
+vc_hi was at 2.5 mV and bit 6 at 0.02% of its current 300 ns after the wake.
+Every bits 6 to 9 boost now hangs from vph_b, a boost copy of vp_h driven by
+32 replicas on the vg_lo and vc_lo boost copies, vp_h joins vph_b during the
+boost, and a follower drives vc_hi to a copy of its self-cascode. In the same
+run bit 6 came to within 0.95% at 300 ns, and to 0.5% once the two drops
+below were removed.
+
+A boost copy hung by its drain kicked vg_hi
+-------------------------------------------
+The first vg_hi boost copy shared its gate with the line and was switched at
+its drain. When the boost ended, its drain collapsed under a gate that was
+still on vg_hi and took 6 mV off the line, which left bit 6 2.5% low at
+300 ns (exploration deck, tt). The copy is now a diode on a node of its own,
+joined to vg_hi by a transmission gate as the vg_lo copy is, so it keeps its
+own charge when it lets go. Bit 6 then came to within 0.5% at 300 ns.
+
+Boost devices leaked in power-down
+----------------------------------
+With the replicas of vph_b on the vg_lo boost copy and the vc_hi follower's
+mirror held at avdd, the bias block drew 0.78 uA in power-down at ff_hot
+against 0.36 uA before (DC run of the bias alone). The vg_lo boost copy floats
+near 0.2 V on the leakage of its feed, and lv NMOS leak about 5 nA/um there
+with their gates at avss. The replicas' cascodes now sit on vcb, which is at
+avss between boosts, they reach vph_b through a switch, and the follower
+hangs from a supply switch. The block came back to 0.40 uA.
+
+A shared supply switch moved the vg_hi boost
+--------------------------------------------
+Putting the vp_h copy and the vg_hi boost feed behind one PMOS supply switch
+cut their leakage, but the switch's drop set the copy against the line's own
+mirrors, and bit 6 came out 2.1% high at 300 ns after wake (exploration deck,
+tt). The switch now sits in the replicas' drain path, where its drop does not
+matter.
+
+A wide single reference did not mirror by its width
+---------------------------------------------------
+With the trim legs moved to 50 uA, the PMOS references were first made a
+single 35.4 um device, and the bits 0 to 5 line then ran at 4.7 times the
+current that the width ratio to its 2 um fingers gives (DC run at tt). We did
+not find the cause in the model. Both references are now built of the feeds'
+own 2u/0.5u fingers (16 of them), which mirror as expected.
+
+Switch drops offset the bits 6 to 9 boost
+-----------------------------------------
+Two switches in the boost path dropped enough to move its level. The PMOS
+feed switch of the vg_hi copy dropped 0.32 V, so the copy's feed ran with
+less drain voltage than the line's and vg_hi landed low. The replicas of
+vph_b reached it through a 0.17 V drop, and since they sit near the edge of
+saturation they ran about 2% short, which set vp_h 1 mV high. In the
+exploration deck at tt, trim 34, bit 6 was 0.92% low at 300 ns. The feed
+switch is now an NMOS with its source near vg_hi, and the replica switch is
+eight times wider, which brought bit 6 to 0.50%.
+
+The first pulse at code 64 was long at ss_hot
+---------------------------------------------
+With a 150 ns boost at wake, the first code-64 pulse at ss_hot and trim 42
+came out 5.3% long against a steady 1.3% (whole generator at a fixed trim,
+exploration deck), because every stage of the chain slews from a rail and
+vg_hi only starts once vg_lo, vph_b and vc_hi are up, about 100 ns into the
+boost at ss_hot. Head starts for vph_b and vg_hi in a first phase of the
+boost brought it to 4.2% at the price of the bits 0 to 5 line. The boost at
+wake is now 250 ns, and the same pulse came out 2.2% long. After a trim
+change the boost stays 150 ns, since the lines start close to their levels
+there.
+
+
+Code 64 moved with the corner
+-----------------------------
+The first wake runs with codes 64 missed at ss_cold (3.2%) and ff_hot (5.7%)
+while the wake itself added under 1%. Code 64 in steady state was 7.5%
+short at ss_cold and long at ff_hot (whole generator at a fixed trim,
+exploration deck), because the 4-LSB line diode of bits 6 to 9 ran at three
+times the bits' current density, and bit 6 moved from 62.3 to 68.3 LSB over
+the corners (DC run of bias and DAC, drains at 0.45 V). A diode of one bit
+finger under one cascode finger at 16 LSB kept bit 6 within 63.9 to 66.1 LSB,
+and steady code 64 came to within 1.7% at tt, ss_cold, ss_hot and ff_hot, but
+it cost too much supply current (below). The line diode is now half a bit
+finger at 8 LSB, widened to 5.8u against the narrow-width effect, and bit 6
+stays within 64.3 to 66.7 LSB.
+
+Supply current over the limit
+-----------------------------
+``supply`` at tt (trim 63) came to 513 uA against 500 uA. Moving the trim
+units between the diode and the legs puts the legs near the 50 uA of the
+reference, 77 uA at trim 63 against 27 uA with the old legs (DC run of the
+bias), and the 16-LSB line diode of bits 6 to 9 added 27 uA more. The line
+diode went back to 8 LSB, and ``supply`` came to 495 uA. Scaling the legs'
+units down against the diode's would save about 38 uA more, but it changes
+the trim's corner spread and needs the crossings run again.
