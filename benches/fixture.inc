@@ -2,6 +2,7 @@
 .include spice/bias.spice
 .include spice/dac.spice
 .include spice/steer.spice
+.include spice/cascodes.spice
 .include spice/tcap.spice
 .include spice/divider.spice
 .include spice/comparator.spice

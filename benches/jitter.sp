@@ -6,6 +6,7 @@
 * switch. Their sum over the code-1 slope gives the rms jitter.
 .include spice/bias.spice
 .include spice/dac.spice
+.include spice/cascodes.spice
 .include spice/divider.spice
 .include spice/comparator.spice
 
@@ -22,21 +23,14 @@ xblow low low_in dvdd 0 sg13g2_buf_2
 xbhigh high high_in dvdd 0 sg13g2_buf_2
 
 xbias iref low low low low low low low high vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
-xdac low low low low low vg_lo vc_lo vg_hi vc_hi d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 avdd 0 dac
+xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 0 dac
+xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
++ vc_lo 0 0 0 0 0 0 0 0 0 0 vc_lo vc_lo vc_lo vc_lo vc_lo 0 0 0 0 d0 avdd 0 cascodes
 
 * bit 0 into a 0 V sense source at a node-like 0.6 V, read out as a voltage
 vbit0 d0 bit0 0
 vbias0 bit0 0 0.6
 hsense isense 0 vbit0 1
-vd1 d1 avdd 0
-vd2 d2 avdd 0
-vd3 d3 avdd 0
-vd4 d4 avdd 0
-vd5 d5 avdd 0
-vd6 d6 avdd 0
-vd7 d7 avdd 0
-vd8 d8 avdd 0
-vd9 d9 avdd 0
 
 * comparator at its trip point, driven from a node source
 xdivider vth low avdd 0 divider

@@ -115,17 +115,16 @@ xfoip feed_on feed_on_b avdd avdd sg13_lv_pmos w=4u l=0.13u
 * at each release, so a strong one would pull charge off the line.
 xbpd vgb_lo boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 
-* cascode line, bits 0 to 5: self-cascode, top at the bit cascode density,
-* bottom in triode holding the bit sources at 0.2 to 0.27 V, where a drain at
-* 0.31 V still leaves source and cascode saturated (two 4 uA fingers, so the
-* line recovers from the decoupling cap within the wake)
+* cascode line, bits 0 to 5: self-cascode, top at the steering cascodes'
+* density (0.3u/0.5u per LSB), bottom in triode holding the bit sources near
+* 0.2 V, so a node at 0.34 V still leaves source and cascode saturated (two
+* 4 uA fingers, so the line recovers from the decoupling cap within the wake)
 xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=2
-xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=4.4u l=1u
-xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=1.4u l=2u
+xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=0.3u l=0.5u
+xvlb zc_lo vg_lo avss avss sg13_lv_nmos w=5.5u l=16u m=5
 
-* vc_lo decoupling, 2.5 pF. The bit sources sit close to the edge of
-* saturation, and the drains of the selected bits drag the line through the
-* cascodes' gate-drain capacitance as they follow the node down.
+* vc_lo decoupling, 2.5 pF. It also feeds the node cascode gates of the
+* selected bits at each Set edge.
 xcvl vc_lo avss cap_cmim w=41u l=41u
 
 * Boost copy of the vc_lo self-cascode at 32 times the current, so it also
@@ -134,8 +133,8 @@ xcvl vc_lo avss cap_cmim w=41u l=41u
 * while the boost lasts.
 xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=32
 xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=4u l=0.13u
-xvbt vcb vcb zc_b avss sg13_lv_nmos w=2.2u l=1u m=32
-xvbb zc_b vcb avss avss sg13_lv_nmos w=0.7u l=2u m=32
+xvbt vcb vcb zc_b avss sg13_lv_nmos w=0.3u l=0.5u m=16
+xvbb zc_b vcb avss avss sg13_lv_nmos w=0.3u l=4.4u m=32
 xcbn vc_lo tg vcb avss sg13_lv_nmos w=4u l=0.13u
 xcbp vc_lo tg_b vcb avdd sg13_lv_pmos w=4u l=0.13u
 xcbpd vcb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
@@ -155,10 +154,10 @@ xfh vg_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=4
 xdhc vg_hi vc_hi xd_hi avss sg13_lv_nmos w=6.6u l=0.5u
 xdh xd_hi vg_hi avss avss sg13_lv_nmos w=3.3u l=2u
 
-* cascode line, bits 6 to 9, 1 LSB
+* cascode line, bits 6 to 9, 1 LSB, top at the steering cascodes' density
 xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u
-xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=1.1u l=0.5u
-xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=6.4u
+xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=0.3u l=0.5u
+xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=8u
 
 * Boost help for the bits 6 to 9 lines, eight times their feeds, each with
 * a copy of its diode so the levels hold. On their own feeds of a few uA
@@ -170,8 +169,8 @@ xdhb xd_hb vg_hi avss avss sg13_lv_nmos w=3.3u l=2u m=8
 xsdhb vg_hi boost dhb avss sg13_lv_nmos w=2u l=0.13u
 xfchb fchb vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=8
 xsfchb vc_hi boost_b fchb avdd sg13_lv_pmos w=2u l=0.13u
-xvhbt dchb vc_hi zc_hb avss sg13_lv_nmos w=1.1u l=0.5u m=8
-xvhbb zc_hb vc_hi avss avss sg13_lv_nmos w=0.5u l=6.4u m=8
+xvhbt dchb vc_hi zc_hb avss sg13_lv_nmos w=0.3u l=0.5u m=8
+xvhbb zc_hb vc_hi avss avss sg13_lv_nmos w=0.5u l=8u m=8
 xschn vc_hi boost dchb avss sg13_lv_nmos w=2u l=0.13u
 xschp vc_hi boost_b dchb avdd sg13_lv_pmos w=2u l=0.13u
 

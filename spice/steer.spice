@@ -1,56 +1,86 @@
-* Dertic bit steering between timing node and dump
+* Dertic steering logic and low-swing cascode gate drivers
 
-.subckt steer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd node avdd avss
-* enable: set high and stop low, NOR of set_b and stop
-* drives ten NAND inputs (about 30 fF)
-xmsbp setb set avdd avdd sg13_lv_pmos w=2u l=0.13u
-xmsbn setb set avss avss sg13_lv_nmos w=1u l=0.13u
-xmep1 enx setb avdd avdd sg13_lv_pmos w=6u l=0.13u
-xmep2 en stop enx avdd sg13_lv_pmos w=6u l=0.13u
-xmen1 en setb avss avss sg13_lv_nmos w=1.5u l=0.13u
-xmen2 en stop avss avss sg13_lv_nmos w=1.5u l=0.13u
+.subckt steer code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd vc_lo vc_hi gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 avdd avss
+* enable: set high, stop low, pd low
+xmsbn setb set avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmsbp setb set avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmenn1 enr setb avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmenn2 enr stop avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmenn3 enr pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmenp1 enx1 setb avdd avdd sg13_lv_pmos w=3u l=0.13u
+xmenp2 enx2 stop enx1 avdd sg13_lv_pmos w=3u l=0.13u
+xmenp3 enr pd enx2 avdd sg13_lv_pmos w=3u l=0.13u
+
+* enable buffer, into about 0.2 pF of NAND inputs
+xmebn en_b enr avss avss sg13_lv_nmos w=1u l=0.13u
+xmebp en_b enr avdd avdd sg13_lv_pmos w=2u l=0.13u
+xmean en en_b avss avss sg13_lv_nmos w=4u l=0.13u
+xmeap en en_b avdd avdd sg13_lv_pmos w=8u l=0.13u
+
+* bits 6 to 9 flow only while their code bit is high and pd is low
+xmpbn pd_b pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmpbp pd_b pd avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo6n1 off6 code6 o6m avss sg13_lv_nmos w=1u l=0.13u
+xo6n2 o6m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
+xo6p1 off6 code6 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo6p2 off6 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo7n1 off7 code7 o7m avss sg13_lv_nmos w=1u l=0.13u
+xo7n2 o7m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
+xo7p1 off7 code7 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo7p2 off7 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo8n1 off8 code8 o8m avss sg13_lv_nmos w=1u l=0.13u
+xo8n2 o8m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
+xo8p1 off8 code8 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo8p2 off8 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo9n1 off9 code9 o9m avss sg13_lv_nmos w=1u l=0.13u
+xo9n2 o9m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
+xo9p1 off9 code9 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo9p2 off9 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+
+* Drivers scaled with the cascode gates from bit 3 up, so every bit
+* changes over at about the same time after set
+xb0 code0 en pd vc_lo gn0 gd0 avdd avss steer_bit s=1
+xb1 code1 en pd vc_lo gn1 gd1 avdd avss steer_bit s=1
+xb2 code2 en pd vc_lo gn2 gd2 avdd avss steer_bit s=1
+xb3 code3 en pd vc_lo gn3 gd3 avdd avss steer_bit s=1
+xb4 code4 en pd vc_lo gn4 gd4 avdd avss steer_bit s=2
+xb5 code5 en pd vc_lo gn5 gd5 avdd avss steer_bit s=4
+xb6 code6 en off6 vc_hi gn6 gd6 avdd avss steer_bit s=8
+xb7 code7 en off7 vc_hi gn7 gd7 avdd avss steer_bit s=16
+xb8 code8 en off8 vc_hi gn8 gd8 avdd avss steer_bit s=32
+xb9 code9 en off9 vc_hi gn9 gd9 avdd avss steer_bit s=64
+
+* estimated wire load on en along the ten bits
 cwen en avss 15f
-
-* Node switches at about 30 uA/um, so a bit's drain sits near 0.5 V until
-* the node comes down to it. Wider switches would hold it higher, and the
-* drain's own capacitance then feeds the bit for longer at the end of the
-* ramp, which shortens the pulse in proportion to the code.
-xb0 d0 code0 en pd node avdd avss steer_bit wsw=0.5u wdrv=0.5u
-xb1 d1 code1 en pd node avdd avss steer_bit wsw=0.5u wdrv=0.5u
-xb2 d2 code2 en pd node avdd avss steer_bit wsw=0.5u wdrv=0.5u
-xb3 d3 code3 en pd node avdd avss steer_bit wsw=0.5u wdrv=0.5u
-xb4 d4 code4 en pd node avdd avss steer_bit wsw=1u wdrv=0.5u
-xb5 d5 code5 en pd node avdd avss steer_bit wsw=2u wdrv=0.5u
-xb6 d6 code6 en pd node avdd avss steer_bit wsw=4u wdrv=1u
-xb7 d7 code7 en pd node avdd avss steer_bit wsw=8u wdrv=1u
-xb8 d8 code8 en pd node avdd avss steer_bit wsw=16u wdrv=2u
-xb9 d9 code9 en pd node avdd avss steer_bit wsw=32u wdrv=4u
-
-* trunk of the timing node along the ten switches
-cwnode node avss 20f
 .ends steer
 
-.subckt steer_bit d code en pd node avdd avss wsw=0.5u wdrv=0.5u
-* NAND of code and enable
-xmnp1 nsel code avdd avdd sg13_lv_pmos w={2*wdrv} l=0.13u
-xmnp2 nsel en avdd avdd sg13_lv_pmos w={2*wdrv} l=0.13u
-xmnn1 nsel code mid avss sg13_lv_nmos w={2*wdrv} l=0.13u
-xmnn2 mid en avss avss sg13_lv_nmos w={2*wdrv} l=0.13u
+.subckt steer_bit code en off vc gn gd avdd avss s=1
+* selection and its delayed copy
+xmnp1 nsel code avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
+xmnp2 nsel en avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
+xmnn1 nsel code nm avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u
+xmnn2 nm en avss avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u
+xmi1n sel nsel avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
+xmi1p sel nsel avdd avdd sg13_lv_pmos w={max(1, s/4)*1u} l=0.13u
+xmi2n nseld sel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u
+xmi2p nseld sel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
+xmi3n seld nseld avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
+xmi3p seld nseld avdd avdd sg13_lv_pmos w={max(1, s/4)*1u} l=0.13u
 
-* node switch gate
-xmip sel nsel avdd avdd sg13_lv_pmos w={2*wdrv} l=0.13u
-xmin sel nsel avss avss sg13_lv_nmos w={wdrv} l=0.13u
+* Node cascode gate, NAND of nsel and its delayed copy with vc as the high
+* rail. It rises with the selection and falls only after the dump is back.
+xmgnp1 gn nsel vc avdd sg13_lv_pmos w={s*1u} l=0.13u
+xmgnp2 gn nseld vc avdd sg13_lv_pmos w={s*1u} l=0.13u
+xmgnn1 gn nsel gnm avss sg13_lv_nmos w={s*1u} l=0.13u
+xmgnn2 gnm nseld avss avss sg13_lv_nmos w={s*1u} l=0.13u
 
-* Dump switch gate, NOR of sel and pd. It follows sel one gate later, so the
-* dump lets go only after the node switch has closed. In power-down both
-* switches open, which keeps the idle DAC bits from leaking into avdd.
-xmdp1 dmid sel avdd avdd sg13_lv_pmos w={4*wdrv} l=0.13u
-xmdp2 dump pd dmid avdd sg13_lv_pmos w={4*wdrv} l=0.13u
-xmdn1 dump sel avss avss sg13_lv_nmos w={wdrv} l=0.13u
-xmdn2 dump pd avss avss sg13_lv_nmos w={wdrv} l=0.13u
-
-* an unselected bit keeps its dump switch on, so the node switch sees avdd on
-* its far side and leaks nothing out of the node
-xmdump avdd dump d avss sg13_lv_nmos w={wsw} l=0.13u
-xmnode node sel d avss sg13_lv_nmos w={wsw} l=0.13u
+* Dump cascode gate, high while off is low and the bit is not steered to the
+* node. It falls only once the delayed selection has arrived, so the dump lets
+* go after the node cascode conducts, and it rises first on release.
+xmgdp1 gdp off vc avdd sg13_lv_pmos w={s*2u} l=0.13u
+xmgdp2 gd sel gdp avdd sg13_lv_pmos w={s*2u} l=0.13u
+xmgdp3 gd seld gdp avdd sg13_lv_pmos w={s*2u} l=0.13u
+xmgdn1 gd off avss avss sg13_lv_nmos w={s*0.5u} l=0.13u
+xmgdn2 gd sel gdm avss sg13_lv_nmos w={s*1u} l=0.13u
+xmgdn3 gdm seld avss avss sg13_lv_nmos w={s*1u} l=0.13u
 .ends steer_bit

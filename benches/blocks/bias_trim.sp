@@ -2,6 +2,7 @@
 
 .include spice/bias.spice
 .include spice/dac.spice
+.include spice/cascodes.spice
 
 * supplies, logic on its own rail so avdd is the analog current alone
 vdd avdd 0 {vdd}
@@ -42,7 +43,9 @@ xbc8 code8 code_in dvdd 0 sg13g2_buf_2
 xbc9 code9 code_in dvdd 0 sg13g2_buf_2
 
 xbias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
-xdac code6 code7 code8 code9 pd vg_lo vc_lo vg_hi vc_hi d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 avdd 0 dac
+xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 0 dac
+xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
++ vc_lo 0 0 0 0 0 0 0 0 0 0 vc_lo vc_lo vc_lo vc_lo vc_lo 0 0 0 0 d0 avdd 0 cascodes
 
 * bit 0 into 0.6 V, the other bits into the dump
 rd0 d0 d0m 100

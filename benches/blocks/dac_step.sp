@@ -2,6 +2,8 @@
 
 .include spice/bias.spice
 .include spice/dac.spice
+.include spice/steer.spice
+.include spice/cascodes.spice
 
 * supplies, logic on its own rail
 vdd avdd 0 {vdd}
@@ -32,20 +34,15 @@ xbc8 code8 code_in dvdd 0 sg13g2_buf_2
 xbc9 code9 code_in dvdd 0 sg13g2_buf_2
 
 xbias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
-xdac code6 code7 code8 code9 pd vg_lo vc_lo vg_hi vc_hi d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 avdd 0 dac
+xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 0 dac
+xsteer 0 0 0 0 0 0 code6 code7 code8 code9 0 0 pd vc_lo vc_hi
++ sn0 sn1 sn2 sn3 sn4 sn5 gn6 gn7 gn8 gn9 sd0 sd1 sd2 sd3 sd4 sd5 gd6 gd7 gd8 gd9 avdd 0 steer
+xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
++ vc_lo 0 0 0 0 0 gn6 gn7 gn8 gn9 0 vc_lo vc_lo vc_lo vc_lo vc_lo gd6 gd7 gd8 gd9 d0 dump 0 cascodes
 
-* bit 0 into 0.6 V, bits 1 to 5 and 6 to 9 into the dump
+* bit 0 into 0.6 V, the other bits into the dump
 rd0 d0 d0m 100
 vd0 d0m 0 0.6
-rd1 d1 avdd 100
-rd2 d2 avdd 100
-rd3 d3 avdd 100
-rd4 d4 avdd 100
-rd5 d5 avdd 100
-rd6 d6 dump 10
-rd7 d7 dump 10
-rd8 d8 dump 10
-rd9 d9 dump 10
 
 * comparator tail as the vbp load
 xtail tail vbp avdd avdd sg13_lv_pmos w=8u l=1u

@@ -2,6 +2,7 @@
 .include spice/bias.spice
 .include spice/dac.spice
 .include spice/steer.spice
+.include spice/cascodes.spice
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -18,8 +19,11 @@ vcode0 code0_in 0 dc {vdd}
 xbcode0 code0 code0_in dvdd 0 sg13g2_buf_2
 
 xbias iref low low low low low low low high vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
-xdac low low low low low vg_lo vc_lo vg_hi vc_hi d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 avdd 0 dac
-xsteer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 code0 low low low low low low low low low high low low node avdd 0 steer
+xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 0 dac
+xsteer code0 low low low low low low low low low high low low vc_lo vc_hi
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 avdd 0 steer
+xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 node avdd 0 cascodes
 xcmpload vbp avdd avdd avdd sg13_lv_pmos w=2u l=1u
 
 * timing node held by the sweep source
