@@ -110,3 +110,57 @@ with "timestep too small, trouble with node iref" at a comparator decision.
 ngspice's default gmin on the tiny reference and trim-leg currents is the
 cause as far as we can tell: with gmin at 1e-13 and rshunt at 1e12 Ohm (1 pA
 per node) every one of them ran through, and the widths moved by under 0.05%.
+
+Idle bits 6 to 9 leak out of the node
+-------------------------------------
+With the steering moved into the cascodes, an unselected bit of 6 to 9 has
+both cascode gates at avss while its source, whose gate sits on vg_hi, stays
+on. Its drain therefore falls to a few millivolts, and the node cascode above
+it sees Vgs of zero with the whole node voltage across it. The 288 um of
+node cascodes of bits 6 to 9 (0.3u/0.5u fingers) then carry 62 nA from the
+node at tt and 5.2 uA at ff_hot (``steer_leak``: 2.95% and 94% of the LSB
+against 0.1%). The leakage shortens code 1 by about 2% at tt, so the bit
+ratios in the mismatch bench came out 1.1% (bit 1) to 2.2% (bit 5) low, and
+it adds about 1% to the flatness of bit 0 in ``steer_sweep``. Stacking two
+node cascodes cut it only threefold in a DC check at ff_hot. It is not fixed.
+The source of an idle bit must be switched off at its gate, or its drain held
+up, and both need a port that the DAC does not have.
+
+Cascode line let the sources into triode at ss_cold
+---------------------------------------------------
+The first cascode line was the self-cascode with its bottom in triode, the top
+moved to the new cascode density. ``steer_sweep`` put the bit sources at
+192 mV at tt but 128 mV at ss_cold, where bit 0 moved 5.5% over the sweep.
+The bottom of the line is now a replica of bit units on vg_lo forced into
+triode by the feed, with the top at four times the cascode density, which
+gave 234 mV at tt and 174 mV at ss_cold. With four units instead of five
+the replica could not sink the feed at ff_hot and the sources rose to 452 mV.
+
+Low-swing drivers delayed the discharge
+---------------------------------------
+The first cascode gate drivers pulled up through PMOS only, with vc (0.67 V
+at tt) as their source. In a transient at tt with code 32 the node gate of
+bit 5 took 1.4 ns to come up and the node started to fall about 1.9 ns after
+Set, 1.4 ns after the output rose, so ``function`` gave 10.9% at tt. The
+node gates now also have an NMOS helper from vc, the drivers are twice as
+wide, and the enable is two gates from Set, which brought the start of the
+code-32 ramp to about 0.69 ns after Set at tt.
+
+Gate charge pulled down the cascode line
+----------------------------------------
+Charging the node cascode gate of bit 5 at each Set edge took about 30 fC
+from vc_lo. On 2.5 pF with the 8 uA line it dipped 11.5 mV and had not
+recovered 15 ns later, which held the source of bit 5 13 mV low for the whole
+code-32 ramp. The line now runs on 32 uA, and the dip was 6.8 mV at 0.5 ns
+after the edge and 4.6 mV at 10 ns.
+
+A single cascode does not hold the bit flat to 0.1%
+---------------------------------------------------
+The target of ``steer_sweep`` is 0.1%. A DC check of one unit source (5u/16u)
+under one cascode, swept from the supply to 0.34 V, gave 0.43% to 2.9% at
+every size tried (L from 0.13u to 4u, W from 0.3u to 3u per LSB, sources at
+0.19 to 0.25 V). The cascodes' gain stays near 45 whatever their length, so
+the source's drain moves 15 to 30 mV, and the source's output conductance at
+0.2 to 0.25 V is 0.25 to 0.5 per volt of its current. The shape is the same
+for every bit at one density and one source voltage, so the trim takes most
+of it out, but the row stays open.

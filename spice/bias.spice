@@ -115,13 +115,14 @@ xfoip feed_on feed_on_b avdd avdd sg13_lv_pmos w=4u l=0.13u
 * at each release, so a strong one would pull charge off the line.
 xbpd vgb_lo boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 
-* cascode line, bits 0 to 5: self-cascode, top at the steering cascodes'
-* density (0.3u/0.5u per LSB), bottom in triode holding the bit sources near
-* 0.2 V, so a node at 0.34 V still leaves source and cascode saturated (two
-* 4 uA fingers, so the line recovers from the decoupling cap within the wake)
-xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=2
-xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=0.3u l=0.5u
-xvlb zc_lo vg_lo avss avss sg13_lv_nmos w=5.5u l=16u m=5
+* Cascode line, bits 0 to 5. The top runs at four times the steering
+* cascodes' density, so the bit sources sit about 30 mV above its bottom, a
+* replica of five bit units driven into triode. That holds the sources near
+* 0.2 V at ss_cold. Eight 4 uA fingers, so the line takes back within a few
+* ns the gate charge of each Set edge.
+xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=8
+xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=1.2u l=0.5u
+xvlb zc_lo vg_lo avss avss sg13_lv_nmos w=5.5u l=16u m=20
 
 * vc_lo decoupling, 2.5 pF. It also feeds the node cascode gates of the
 * selected bits at each Set edge.

@@ -1,25 +1,23 @@
 * Dertic steering logic and low-swing cascode gate drivers
 
 .subckt steer code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd vc_lo vc_hi gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 avdd avss
-* enable: set high, stop low, pd low
-xmsbn setb set avss avss sg13_lv_nmos w=0.5u l=0.13u
-xmsbp setb set avdd avdd sg13_lv_pmos w=1u l=0.13u
-xmenn1 enr setb avss avss sg13_lv_nmos w=0.5u l=0.13u
-xmenn2 enr stop avss avss sg13_lv_nmos w=0.5u l=0.13u
-xmenn3 enr pd avss avss sg13_lv_nmos w=0.5u l=0.13u
-xmenp1 enx1 setb avdd avdd sg13_lv_pmos w=3u l=0.13u
-xmenp2 enx2 stop enx1 avdd sg13_lv_pmos w=3u l=0.13u
-xmenp3 enr pd enx2 avdd sg13_lv_pmos w=3u l=0.13u
-
-* enable buffer, into about 0.2 pF of NAND inputs
-xmebn en_b enr avss avss sg13_lv_nmos w=1u l=0.13u
-xmebp en_b enr avdd avdd sg13_lv_pmos w=2u l=0.13u
-xmean en en_b avss avss sg13_lv_nmos w=4u l=0.13u
-xmeap en en_b avdd avdd sg13_lv_pmos w=8u l=0.13u
-
-* bits 6 to 9 flow only while their code bit is high and pd is low
+* enable: set high, stop low, pd low, two gates from set
+xmsbn stop_b stop avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmsbp stop_b stop avdd avdd sg13_lv_pmos w=1u l=0.13u
 xmpbn pd_b pd avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmpbp pd_b pd avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmenn1 en_b set enm1 avss sg13_lv_nmos w=4u l=0.13u
+xmenn2 enm1 stop_b enm2 avss sg13_lv_nmos w=4u l=0.13u
+xmenn3 enm2 pd_b avss avss sg13_lv_nmos w=4u l=0.13u
+xmenp1 en_b set avdd avdd sg13_lv_pmos w=3u l=0.13u
+xmenp2 en_b stop_b avdd avdd sg13_lv_pmos w=3u l=0.13u
+xmenp3 en_b pd_b avdd avdd sg13_lv_pmos w=3u l=0.13u
+
+* enable driver, into about 0.2 pF of NAND inputs
+xmean en en_b avss avss sg13_lv_nmos w=8u l=0.13u
+xmeap en en_b avdd avdd sg13_lv_pmos w=16u l=0.13u
+
+* bits 6 to 9 flow only while their code bit is high and pd is low
 xo6n1 off6 code6 o6m avss sg13_lv_nmos w=1u l=0.13u
 xo6n2 o6m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo6p1 off6 code6 avdd avdd sg13_lv_pmos w=1u l=0.13u
@@ -55,31 +53,40 @@ cwen en avss 15f
 .ends steer
 
 .subckt steer_bit code en off vc gn gd avdd avss s=1
-* selection and its delayed copy
+* selection and a copy delayed by two inverters
 xmnp1 nsel code avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
 xmnp2 nsel en avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
 xmnn1 nsel code nm avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u
 xmnn2 nm en avss avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u
-xmi1n sel nsel avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
-xmi1p sel nsel avdd avdd sg13_lv_pmos w={max(1, s/4)*1u} l=0.13u
+xmi1n sel nsel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u
+xmi1p sel nsel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
 xmi2n nseld sel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u
 xmi2p nseld sel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
 xmi3n seld nseld avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
 xmi3p seld nseld avdd avdd sg13_lv_pmos w={max(1, s/4)*1u} l=0.13u
+xmhn hd sel avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
+xmhm hd off avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
+xmhp1 hdm sel avdd avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u
+xmhp2 hd off hdm avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u
 
-* Node cascode gate, NAND of nsel and its delayed copy with vc as the high
-* rail. It rises with the selection and falls only after the dump is back.
-xmgnp1 gn nsel vc avdd sg13_lv_pmos w={s*1u} l=0.13u
-xmgnp2 gn nseld vc avdd sg13_lv_pmos w={s*1u} l=0.13u
+* Node cascode gate, vc or avss. It rises with nsel and falls only with the
+* delayed copy, after the dump gate is back. The NMOS helper from vc is gated
+* by sel, which is gone before the pull-down engages, so vc never sees a
+* path to avss.
+xmgnp1 gn nsel vc avdd sg13_lv_pmos w={s*2u} l=0.13u
+xmgnp2 gn nseld vc avdd sg13_lv_pmos w={s*2u} l=0.13u
+xmgnh gn sel vc avss sg13_lv_nmos w={s*2u} l=0.13u
 xmgnn1 gn nsel gnm avss sg13_lv_nmos w={s*1u} l=0.13u
 xmgnn2 gnm nseld avss avss sg13_lv_nmos w={s*1u} l=0.13u
 
-* Dump cascode gate, high while off is low and the bit is not steered to the
-* node. It falls only once the delayed selection has arrived, so the dump lets
-* go after the node cascode conducts, and it rises first on release.
-xmgdp1 gdp off vc avdd sg13_lv_pmos w={s*2u} l=0.13u
-xmgdp2 gd sel gdp avdd sg13_lv_pmos w={s*2u} l=0.13u
-xmgdp3 gd seld gdp avdd sg13_lv_pmos w={s*2u} l=0.13u
+* Dump cascode gate, vc while off is low and the bit is not steered to the
+* node. It falls only with the delayed copy, so the dump lets go after the
+* node cascode conducts, and it rises first on release. Its helper (hd) is
+* off one inverter before the pull-down engages.
+xmgdp1 gdp off vc avdd sg13_lv_pmos w={s*4u} l=0.13u
+xmgdp2 gd sel gdp avdd sg13_lv_pmos w={s*4u} l=0.13u
+xmgdp3 gd seld gdp avdd sg13_lv_pmos w={s*4u} l=0.13u
+xmgdh gd hd vc avss sg13_lv_nmos w={s*2u} l=0.13u
 xmgdn1 gd off avss avss sg13_lv_nmos w={s*0.5u} l=0.13u
 xmgdn2 gd sel gdm avss sg13_lv_nmos w={s*1u} l=0.13u
 xmgdn3 gdm seld avss avss sg13_lv_nmos w={s*1u} l=0.13u
