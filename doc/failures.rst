@@ -146,6 +146,15 @@ node gates now also have an NMOS helper from vc, the drivers are twice as
 wide, and the enable is two gates from Set, which brought the start of the
 code-32 ramp to about 0.69 ns after Set at tt.
 
+Interlocked dump gate was slower
+--------------------------------
+To start the ramp two gates earlier, the dump gate's pull-down was tried on
+the node gate itself instead of the delayed selection. The node gate swings
+only to vc, so that pull-down turned on late, and the code-32 ramp started
+0.84 ns after Set at tt and 1.52 ns at ss_cold, against 0.69 ns and 1.08 ns
+with the delayed selection (transients of codes 32 to 4 at trim 32). The
+delayed selection stayed.
+
 Gate charge pulled down the cascode line
 ----------------------------------------
 Charging the node cascode gate of bit 5 at each Set edge took about 30 fC
