@@ -115,14 +115,14 @@ xfoip feed_on feed_on_b avdd avdd sg13_lv_pmos w=4u l=0.13u
 * at each release, so a strong one would pull charge off the line.
 xbpd vgb_lo boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 
-* Cascode line, bits 0 to 5. The top runs at four times the steering
-* cascodes' density, so the bit sources sit about 30 mV above its bottom, a
-* replica of five bit units driven into triode. That holds the sources near
-* 0.2 V at ss_cold. Eight 4 uA fingers, so the line takes back within a few
-* ns the gate charge of each Set edge.
+* Cascode line, bits 0 to 5: self-cascode, top at four times the steering
+* cascodes' density, bottom in triode. That holds the bit sources near 0.19 V
+* at ss_cold, where a node at 0.34 V still leaves source and cascode
+* saturated, and near 0.27 V at tt. Eight 4 uA fingers, so the line takes
+* back within a few ns the cascode gate charge of each Set edge.
 xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=8
 xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=1.2u l=0.5u
-xvlb zc_lo vg_lo avss avss sg13_lv_nmos w=5.5u l=16u m=20
+xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=3u l=2u
 
 * vc_lo decoupling, 2.5 pF. It also feeds the node cascode gates of the
 * selected bits at each Set edge.
@@ -135,7 +135,7 @@ xcvl vc_lo avss cap_cmim w=41u l=41u
 xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=32
 xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=4u l=0.13u
 xvbt vcb vcb zc_b avss sg13_lv_nmos w=0.3u l=0.5u m=16
-xvbb zc_b vcb avss avss sg13_lv_nmos w=0.3u l=4.4u m=32
+xvbb zc_b vcb avss avss sg13_lv_nmos w=3u l=2u m=4
 xcbn vc_lo tg vcb avss sg13_lv_nmos w=4u l=0.13u
 xcbp vc_lo tg_b vcb avdd sg13_lv_pmos w=4u l=0.13u
 xcbpd vcb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
