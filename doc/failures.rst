@@ -131,10 +131,16 @@ Cascode line let the sources into triode at ss_cold
 The first cascode line was the self-cascode with its bottom in triode, the top
 moved to the new cascode density. ``steer_sweep`` put the bit sources at
 192 mV at tt but 128 mV at ss_cold, where bit 0 moved 5.5% over the sweep.
-The bottom of the line is now a replica of bit units on vg_lo forced into
-triode by the feed, with the top at four times the cascode density, which
-gave 234 mV at tt and 174 mV at ss_cold. With four units instead of five
-the replica could not sink the feed at ff_hot and the sources rose to 452 mV.
+A bottom made of bit units on vg_lo, forced into triode by the feed, was
+tried next. It gave 174 mV at ss_cold, but with four units instead of five it
+could not sink the feed at ff_hot and the sources rose to 452 mV, and with
+vc_lo hanging on vg_lo the boosted trim step of ``bias_trim`` took 687 ns to
+settle at tt (500 ns allowed) and ``bias_wake`` was 3.1% off at 300 ns. The
+line is a self-cascode again, with the top at four times the cascode density
+and a wider bottom (3u/2u), which gives 187 mV at ss_cold, 268 mV at tt and
+365 mV at ff_hot, 230 ns in ``bias_trim`` and 0.57% in ``bias_wake`` at tt.
+The spread over the corners is still too wide: at ff_hot the node cascode is
+left with 55 mV at the end of the sweep.
 
 Low-swing drivers delayed the discharge
 ---------------------------------------
