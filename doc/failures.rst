@@ -166,8 +166,8 @@ Gate charge pulled down the cascode line
 Charging the node cascode gate of bit 5 at each Set edge took about 30 fC
 from vc_lo. On 2.5 pF with the 8 uA line it dipped 11.5 mV and had not
 recovered 15 ns later, which held the source of bit 5 13 mV low for the whole
-code-32 ramp. The line now runs on 32 uA, and the dip was 6.8 mV at 0.5 ns
-after the edge and 4.6 mV at 10 ns.
+code-32 ramp. The line now runs on 32 uA. With the replica bottom of the next entry in
+place, the dip was 6.8 mV at 0.5 ns after the edge and 4.6 mV at 10 ns.
 
 A single cascode does not hold the bit flat to 0.1%
 ---------------------------------------------------
