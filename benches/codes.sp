@@ -1,4 +1,5 @@
-* Dertic codes 1 to 32: trim search, then every code rising and falling
+* Dertic codes 1 to 32: trim search, then every code rising and falling,
+* at the shortest Set low time the datasheet allows
 .include benches/fixture.inc
 
 .control
@@ -10,8 +11,8 @@ source benches/wake.ctl
 source benches/search.ctl
 
 let code_setup = 20n
-let low_time = 40n
-let release_after = 40n
+let low_time = 35n
+let release_after = 10n
 let set_max = 1u
 let error_pct = 0
 let worst_code = 0
