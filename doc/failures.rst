@@ -289,3 +289,46 @@ the source's drain moves 15 to 30 mV, and the source's output conductance at
 0.2 to 0.25 V is 0.25 to 0.5 per volt of its current. The shape is the same
 for every bit at one density and one source voltage, so the trim takes most
 of it out, but the row stays open.
+
+Comparator tail in triode at ss_cold
+------------------------------------
+The comparator's PMOS tail sat on the bias block's vbp line, so its headroom
+was the bias diode's overdrive of about 0.25 V. With the inputs at 0.36 V at
+1.08 V and -20 C it had 81 mV across it and ran in triode, and the
+comparator idled at 43 uA against 95 uA at tt. It now has a local bias (a
+copy of vbp into an NMOS mirror and a wide PMOS diode) at a low density,
+and a wider pair in weak inversion, so ``comparator_delay`` prints a tail
+Vds of 0.142 V at ss_cold (0.081 V before).
+
+A wide single PMOS finger mirrored wrongly
+------------------------------------------
+A 48 um single-finger PMOS gave about a tenth of the current of the same
+width in fingers, in an operating-point deck at ss_cold. Fingers are now
+kept at 10 um or less.
+
+Extracted comparator much slower than its schematic
+---------------------------------------------------
+On the first extracted core ``core_delay`` gave 1185 ps from the crossing to
+stop at code 1, at tt. About 13 fF of wiring landed on the first stage's
+output, and each fF there costs about 50 ps. Shorter tracks for the fast
+nets, a doubled second stage and a larger slope lead brought it back, but
+the lead then depends on the pair's gm, which runs the code-dependent delay
+from -222 ps at ss_hot to +108 ps at ff_cold (row ``core_net_delay_c32``).
+
+Capacitor plates over the wiring channel
+----------------------------------------
+In the first drawn core the MIM plates sat over the track channel and
+coupled into every track, and the slope lead's bottom plate loaded the
+mirror node. The plates now sit beside the channel with the lead's top
+plate on the mirror node. Two plate connections at one Metal4 height shorted
+mirror to avss, which the extraction's match caught, and they now drop to
+the tracks on Metal5.
+
+Off bits leaked in the core delay bench
+---------------------------------------
+With the sources of the unused bits tied to avss, their wide node cascodes
+leaked about 10 uA out of the node at ff_hot in ``core_delay``, which made a
+94 ns code-1 ramp. The bench now parks those sources at 0.3 V, as a DAC
+source would hold them. When the extracted node grew, the code-1 crossing
+fell outside its Set pulse and the bench printed wrong delays, so it now
+prints nothing unless each crossing falls inside its own pulse.
