@@ -60,7 +60,7 @@ review:
 
 # block runs at the crossings of the supply, temperature, process and
 # passive corners, recorded in doc/crossed_runs.rst
-CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load code1
+CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load function code1
 
 crossed:
 	@mkdir -p build
