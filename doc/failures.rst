@@ -123,3 +123,212 @@ output is held low the moment Set falls and the delay shapes only the rising
 edge. The ``function`` bench prints the output's peak from 1 ns after each
 pulse to the next rise of Set (row ``output_low_after_pulse``): 76.4% of the
 supply at tt before the change, 0.009% after it.
+
+Bits 6 to 9 dead after a wake
+-----------------------------
+The boost mirrors of the bits 6 to 9 lines took their gate from vp_h, and
+vp_h hung from one LSB replica with 2.5 pF of mirror gates on it. At wake it
+had not moved when the boost ended, so vc_hi charged its 9.6 pF from 1.84 uA.
+In a bias and DAC wake run at tt (trim 32, bits 6 to 9 on, exploration deck)
+vc_hi was at 2.5 mV and bit 6 at 0.02% of its current 300 ns after the wake.
+Every bits 6 to 9 boost now hangs from vph_b, a boost copy of vp_h driven by
+32 replicas on the vg_lo and vc_lo boost copies, vp_h joins vph_b during the
+boost, and a follower drives vc_hi to a copy of its self-cascode. In the same
+run bit 6 came to within 0.95% at 300 ns, and to 0.5% once the two drops
+below were removed.
+
+A boost copy hung by its drain kicked vg_hi
+-------------------------------------------
+The first vg_hi boost copy shared its gate with the line and was switched at
+its drain. When the boost ended, its drain collapsed under a gate that was
+still on vg_hi and took 6 mV off the line, which left bit 6 2.5% low at
+300 ns (exploration deck, tt). The copy is now a diode on a node of its own,
+joined to vg_hi by a transmission gate as the vg_lo copy is, so it keeps its
+own charge when it lets go. Bit 6 then came to within 0.5% at 300 ns.
+
+Boost devices leaked in power-down
+----------------------------------
+With the replicas of vph_b on the vg_lo boost copy and the vc_hi follower's
+mirror held at avdd, the bias block drew 0.78 uA in power-down at ff_hot
+against 0.36 uA before (DC run of the bias alone). The vg_lo boost copy floats
+near 0.2 V on the leakage of its feed, and lv NMOS leak about 5 nA/um there
+with their gates at avss. The replicas' cascodes now sit on vcb, which is at
+avss between boosts, they reach vph_b through a switch, and the follower
+hangs from a supply switch. The block came back to 0.40 uA.
+
+A shared supply switch moved the vg_hi boost
+--------------------------------------------
+Putting the vp_h copy and the vg_hi boost feed behind one PMOS supply switch
+cut their leakage, but the switch's drop set the copy against the line's own
+mirrors, and bit 6 came out 2.1% high at 300 ns after wake (exploration deck,
+tt). The switch now sits in the replicas' drain path, where its drop does not
+matter.
+
+A wide single reference did not mirror by its width
+---------------------------------------------------
+With the trim legs moved to 50 uA, the PMOS references were first made a
+single 35.4 um device, and the bits 0 to 5 line then ran at 4.7 times the
+current that the width ratio to its 2 um fingers gives (DC run at tt). We did
+not find the cause in the model. Both references are now built of the feeds'
+own 2u/0.5u fingers (16 of them), which mirror as expected.
+
+Switch drops offset the bits 6 to 9 boost
+-----------------------------------------
+Two switches in the boost path dropped enough to move its level. The PMOS
+feed switch of the vg_hi copy dropped 0.32 V, so the copy's feed ran with
+less drain voltage than the line's and vg_hi landed low. The replicas of
+vph_b reached it through a 0.17 V drop, and since they sit near the edge of
+saturation they ran about 2% short, which set vp_h 1 mV high. In the
+exploration deck at tt, trim 34, bit 6 was 0.92% low at 300 ns. The feed
+switch is now an NMOS with its source near vg_hi, and the replica switch is
+eight times wider, which brought bit 6 to 0.50%.
+
+The first pulse at code 64 was long at ss_hot
+---------------------------------------------
+With a 150 ns boost at wake, the first code-64 pulse at ss_hot and trim 42
+came out 5.3% long against a steady 1.3% (whole generator at a fixed trim,
+exploration deck), because every stage of the chain slews from a rail and
+vg_hi only starts once vg_lo, vph_b and vc_hi are up, about 100 ns into the
+boost at ss_hot. Head starts for vph_b and vg_hi in a first phase of the
+boost brought it to 4.2% at the price of the bits 0 to 5 line. The boost at
+wake is now 250 ns, and the same pulse came out 2.2% long. After a trim
+change the boost stays 150 ns, since the lines start close to their levels
+there.
+
+
+Code 64 moved with the corner
+-----------------------------
+The first wake runs with codes 64 missed at ss_cold (3.2%) and ff_hot (5.7%)
+while the wake itself added under 1%. Code 64 in steady state was 7.5%
+short at ss_cold and long at ff_hot (whole generator at a fixed trim,
+exploration deck), because the 4-LSB line diode of bits 6 to 9 ran at three
+times the bits' current density, and bit 6 moved from 62.3 to 68.3 LSB over
+the corners (DC run of bias and DAC, drains at 0.45 V). A diode of one bit
+finger under one cascode finger at 16 LSB kept bit 6 within 63.9 to 66.1 LSB,
+and steady code 64 came to within 1.7% at tt, ss_cold, ss_hot and ff_hot, but
+it cost too much supply current (below). The line diode is now half a bit
+finger at 8 LSB, widened to 5.8u against the narrow-width effect, and bit 6
+stays within 64.3 to 66.7 LSB.
+
+Supply current over the limit
+-----------------------------
+``supply`` at tt (trim 63) came to 513 uA against 500 uA. Moving the trim
+units between the diode and the legs puts the legs near the 50 uA of the
+reference, 77 uA at trim 63 against 27 uA with the old legs (DC run of the
+bias), and the 16-LSB line diode of bits 6 to 9 added 27 uA more. The line
+diode went back to 8 LSB, and ``supply`` came to 495 uA. Scaling the legs'
+units down against the diode's would save about 38 uA more, but it changes
+the trim's corner spread and needs the crossings run again.
+
+
+Idle bits 6 to 9 leak out of the node
+-------------------------------------
+With the steering moved into the cascodes, an unselected bit of 6 to 9 has
+both cascode gates at avss while its source, whose gate sits on vg_hi, stays
+on. Its drain therefore falls to a few millivolts, and the node cascode above
+it sees Vgs of zero with the whole node voltage across it. The 288 um of
+node cascodes of bits 6 to 9 (0.3u/0.5u fingers) then carry 62 nA from the
+node at tt and 5.2 uA at ff_hot (``steer_leak``: 2.95% and 94% of the LSB
+against 0.1%). The leakage shortens code 1 by about 2% at tt, so the bit
+ratios in the mismatch bench came out 1.1% (bit 1) to 2.2% (bit 5) low, and
+it adds about 1% to the flatness of bit 0 in ``steer_sweep``. Stacking two
+node cascodes cut it only threefold in a DC check at ff_hot. It is not fixed.
+The source of an idle bit must be switched off at its gate, or its drain held
+up, and both need a port that the DAC does not have.
+
+Cascode line let the sources into triode at ss_cold
+---------------------------------------------------
+The first cascode line was the self-cascode with its bottom in triode, the top
+moved to the new cascode density. ``steer_sweep`` put the bit sources at
+192 mV at tt but 128 mV at ss_cold, where bit 0 moved 5.5% over the sweep.
+A bottom made of bit units on vg_lo, forced into triode by the feed, was
+tried next. It gave 174 mV at ss_cold, but with four units instead of five it
+could not sink the feed at ff_hot and the sources rose to 452 mV, and with
+vc_lo hanging on vg_lo the boosted trim step of ``bias_trim`` took 687 ns to
+settle at tt (500 ns allowed) and ``bias_wake`` was 3.1% off at 300 ns. The
+line is a self-cascode again, with the top at four times the cascode density
+and a wider bottom (3u/2u), which gives 187 mV at ss_cold, 268 mV at tt and
+365 mV at ff_hot, 230 ns in ``bias_trim`` and 0.57% in ``bias_wake`` at tt.
+The spread over the corners is still too wide: at ff_hot the node cascode is
+left with 55 mV at the end of the sweep.
+
+Low-swing drivers delayed the discharge
+---------------------------------------
+The first cascode gate drivers pulled up through PMOS only, with vc (0.67 V
+at tt) as their source. In a transient at tt with code 32 the node gate of
+bit 5 took 1.4 ns to come up and the node started to fall about 1.9 ns after
+Set, 1.4 ns after the output rose, so ``function`` gave 10.9% at tt. The
+node gates now also have an NMOS helper from vc, the drivers are twice as
+wide, and the enable is two gates from Set, which brought the start of the
+code-32 ramp to about 0.69 ns after Set at tt.
+
+Interlocked dump gate was slower
+--------------------------------
+To start the ramp two gates earlier, the dump gate's pull-down was tried on
+the node gate itself instead of the delayed selection. The node gate swings
+only to vc, so that pull-down turned on late, and the code-32 ramp started
+0.84 ns after Set at tt and 1.52 ns at ss_cold, against 0.69 ns and 1.08 ns
+with the delayed selection (transients of codes 32 to 4 at trim 32). The
+delayed selection stayed.
+
+Gate charge pulled down the cascode line
+----------------------------------------
+Charging the node cascode gate of bit 5 at each Set edge took about 30 fC
+from vc_lo. On 2.5 pF with the 8 uA line it dipped 11.5 mV and had not
+recovered 15 ns later, which held the source of bit 5 13 mV low for the whole
+code-32 ramp. The line now runs on 32 uA. With the replica bottom of the next entry in
+place, the dip was 6.8 mV at 0.5 ns after the edge and 4.6 mV at 10 ns.
+
+A single cascode does not hold the bit flat to 0.1%
+---------------------------------------------------
+The target of ``steer_sweep`` is 0.1%. A DC check of one unit source (5u/16u)
+under one cascode, swept from the supply to 0.34 V, gave 0.43% to 2.9% at
+every size tried (L from 0.13u to 4u, W from 0.3u to 3u per LSB, sources at
+0.19 to 0.25 V). The cascodes' gain stays near 45 whatever their length, so
+the source's drain moves 15 to 30 mV, and the source's output conductance at
+0.2 to 0.25 V is 0.25 to 0.5 per volt of its current. The shape is the same
+for every bit at one density and one source voltage, so the trim takes most
+of it out, but the row stays open.
+
+Comparator tail in triode at ss_cold
+------------------------------------
+The comparator's PMOS tail sat on the bias block's vbp line, so its headroom
+was the bias diode's overdrive of about 0.25 V. With the inputs at 0.36 V at
+1.08 V and -20 C it had 81 mV across it and ran in triode, and the
+comparator idled at 43 uA against 95 uA at tt. It now has a local bias (a
+copy of vbp into an NMOS mirror and a wide PMOS diode) at a low density,
+and a wider pair in weak inversion, so ``comparator_delay`` prints a tail
+Vds of 0.142 V at ss_cold (0.081 V before).
+
+A wide single PMOS finger mirrored wrongly
+------------------------------------------
+A 48 um single-finger PMOS gave about a tenth of the current of the same
+width in fingers, in an operating-point deck at ss_cold. Fingers are now
+kept at 10 um or less.
+
+Extracted comparator much slower than its schematic
+---------------------------------------------------
+On the first extracted core ``core_delay`` gave 1185 ps from the crossing to
+stop at code 1, at tt. About 13 fF of wiring landed on the first stage's
+output, and each fF there costs about 50 ps. Shorter tracks for the fast
+nets, a doubled second stage and a larger slope lead brought it back, but
+the lead then depends on the pair's gm, which runs the code-dependent delay
+from -222 ps at ss_hot to +108 ps at ff_cold (row ``core_net_delay_c32``).
+
+Capacitor plates over the wiring channel
+----------------------------------------
+In the first drawn core the MIM plates sat over the track channel and
+coupled into every track, and the slope lead's bottom plate loaded the
+mirror node. The plates now sit beside the channel with the lead's top
+plate on the mirror node. Two plate connections at one Metal4 height shorted
+mirror to avss, which the extraction's match caught, and they now drop to
+the tracks on Metal5.
+
+Off bits leaked in the core delay bench
+---------------------------------------
+With the sources of the unused bits tied to avss, their wide node cascodes
+leaked about 10 uA out of the node at ff_hot in ``core_delay``, which made a
+94 ns code-1 ramp. The bench now parks those sources at 0.3 V, as a DAC
+source would hold them. When the extracted node grew, the code-1 crossing
+fell outside its Set pulse and the bench printed wrong delays, so it now
+prints nothing unless each crossing falls inside its own pulse.
