@@ -14,19 +14,20 @@ xmtaildiode pbias pbias avdd avdd sg13_lv_pmos w=4u l=1u
 * the model gives a single 48 um finger a tenth of its current.
 xmtail tail pbias avdd avdd sg13_lv_pmos w=48u l=1u ng=12
 
-* input pair in weak inversion, 2.5 uA/um at balance, so its gate-source
+* input pair in weak inversion, 3.75 uA/um at balance, so its gate-source
 * voltage leaves the tail its headroom
 xmin1 first node tail tail sg13_lv_pmos w=8u l=0.13u ng=2
 xmin2 mirror vth tail tail sg13_lv_pmos w=8u l=0.13u ng=2
 
-* mirror load at minimum length, 30 uA/um at balance, for the least
+* mirror load at minimum length, 20 uA/um at balance, for the least
 * capacitance on first and mirror
 xmload1 mirror mirror avss avss sg13_lv_nmos w=1u l=0.13u
 xmload2 first mirror avss avss sg13_lv_nmos w=1u l=0.13u
 
-* Shunt diodes take a third of each side's current. They cut the gain of the
-* first stage to about 10 and its output time constant by about 3, so first
-* stays linear through the crossing at code 32 and the lead can be smaller.
+* Shunt diodes take a third of each side's current. They lower the output
+* resistance of the first stage, so first follows the input with a shorter lag
+* and leaves the clamp sooner before the crossing. With the larger tail this
+* halves the spread of the lag over the corners.
 xmshunt1 mirror mirror avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmshunt2 first first avss avss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -35,11 +36,13 @@ xmshunt2 first first avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmclamp avdd tail first avss sg13_lv_nmos w=1u l=0.13u
 
 * Slope lead: node couples into the mirror diode, so the pair sees node
-* ahead of itself by about C/gm (1 ns at tt). The ramp has the same slope
+* ahead of itself by about C/gm. The ramp has the same slope
 * for its whole length, so the lead is settled well before the crossing and
 * cancels most of the fixed lag of the stages below, including that of the
-* drawn wiring. 19.5u x 19.5u gives 570 fF, which adds to the timing node;
-* the top plate is on mirror to keep the bottom plate's parasitic off it.
+* drawn wiring. 20.75u x 20.75u gives about 650 fF, which adds to the timing
+* node. The top plate is on mirror to keep the bottom plate's parasitic off it.
+* A larger plate overloads the mirror side at code 32 and the lead stops
+* scaling with the slope.
 xclead mirror node cap_cmim w=20.75u l=20.75u
 
 * Second stage compares first against a replica of the mirror voltage, so

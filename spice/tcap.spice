@@ -1,7 +1,7 @@
 * Dertic timing capacitor and reset switch
 
 .subckt tcap node set avdd avss
-* Timing capacitor, 150 fF at 1.5 fF/um2. The comparator's 570 fF lead
+* Timing capacitor, 75 fF at 1.5 fF/um2. The comparator's 650 fF lead
 * capacitor, the cascode and switch junctions and the drawn node wiring
 * (about 0.2 pF in the extracted core) bring the node to about 1.4 pF.
 xct node avss cap_cmim w=7u l=7u
