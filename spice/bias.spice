@@ -165,8 +165,8 @@ xcbpd vcb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 * ratio of bit 6 to bit 0 keeps the same geometry on both sides and holds
 * over corners. Feeding it from vp_t instead moved that ratio by 24%,
 * because the short line diode tracks the 16u bits only loosely.
-xrep rp vg_lo avss avss sg13_lv_nmos w=5u l=16u
-xrepc vp_h vc_lo rp avss sg13_lv_nmos w=1u l=1u
+xrep rp vg_lo avss avss sg13_lv_nmos w=5.5u l=16u
+xrepc vp_h vc_lo rp avss sg13_lv_nmos w=0.3u l=0.5u
 xph vp_h vp_h avdd avdd sg13_lv_pmos w=4u l=2u
 xfh vg_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=8
 
@@ -181,7 +181,7 @@ xdh xd_hi vg_hi avss avss sg13_lv_nmos w=5.8u l=2u
 
 * cascode line, bits 6 to 9, 1 LSB, top at the steering cascodes' density
 xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u
-xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=0.3u l=0.5u
+xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=0.15u l=0.5u
 xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=8u
 
 * Boost help for the bits 6 to 9 lines. At wake vp_h cannot move until its
@@ -190,8 +190,8 @@ xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=8u
 * cascodes sit on vcb, which is at avss between boosts, because vgb_lo
 * floats near 0.2 V on the leakage of its feed and the replicas would draw
 * 150 nA in power-down at ff_hot.
-xrepb rpb vgb_lo avss avss sg13_lv_nmos w=5u l=16u m=32
-xrepcb rpc vcb rpb avss sg13_lv_nmos w=1u l=1u m=32
+xrepb rpb vgb_lo avss avss sg13_lv_nmos w=5.5u l=16u m=32
+xrepcb rpc vcb rpb avss sg13_lv_nmos w=0.3u l=0.5u m=32
 xphb vph_b vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=32
 xphn vp_h tg vph_b avss sg13_lv_nmos w=1u l=0.13u
 xphp vp_h tg_b vph_b avdd sg13_lv_pmos w=1u l=0.13u
@@ -221,7 +221,7 @@ xhpd vgb_hi boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 * copy's feed tracks the LSB only loosely.
 xfchb fchb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=4
 xsfchb dchb boost_b fchb avdd sg13_lv_pmos w=2u l=0.13u
-xvhbt dchb dchb zc_hb avss sg13_lv_nmos w=0.3u l=0.5u m=8
+xvhbt dchb dchb zc_hb avss sg13_lv_nmos w=0.15u l=0.5u m=8
 xvhbb zc_hb dchb avss avss sg13_lv_nmos w=0.5u l=8u m=8
 xdchpd dchb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 

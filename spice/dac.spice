@@ -1,6 +1,6 @@
 * Dertic DAC current sources
 
-.subckt dac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 avss
+.subckt dac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 on6 on7 on8 on9 avss
 
 * Bits 0 to 5, unit w=5.5u l=16u (88 um2, gm/ID near 10 at 2.0 uA). The unit
 * is 10% wider than the bias replica so the LSB covers the drain capacitance
@@ -20,8 +20,17 @@ xs5 s5 vg_lo avss avss sg13_lv_nmos w=5.5u l=16u m=32
 
 * Bits 6 to 9, fingers of 11u/2u per 16 LSB, with less area per unit
 * because their matching counts only above code 63
-xs6 s6 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=4
-xs7 s7 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=8
-xs8 s8 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=16
-xs9 s9 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=32
+xs6 d6 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=4
+xs7 d7 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=8
+xs8 d8 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=16
+xs9 d9 vg_hi avss avss sg13_lv_nmos w=11u l=2u m=32
+
+* Series switches of bits 6 to 9, 2u/0.13u per 16 LSB, about 15 mV in deep
+* triode. An idle bit opens its switch instead of its cascodes, so its drain
+* floats up under the dump cascode and the node cascode is cut off with
+* its source well above its gate. vg_hi itself is never switched.
+xw6 s6 on6 d6 avss sg13_lv_nmos w=8u l=0.13u
+xw7 s7 on7 d7 avss sg13_lv_nmos w=16u l=0.13u
+xw8 s8 on8 d8 avss sg13_lv_nmos w=32u l=0.13u
+xw9 s9 on9 d9 avss sg13_lv_nmos w=64u l=0.13u
 .ends dac

@@ -1,6 +1,6 @@
 * Dertic steering logic and low-swing cascode gate drivers
 
-.subckt steer code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd vc_lo vc_hi gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 avdd avss
+.subckt steer code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd vc_lo vc_hi gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 on6 on7 on8 on9 avdd avss
 * enable: set high, stop low, pd low, two gates from set
 xmsbn stop_b stop avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmsbp stop_b stop avdd avdd sg13_lv_pmos w=1u l=0.13u
@@ -22,18 +22,26 @@ xo6n1 off6 code6 o6m avss sg13_lv_nmos w=1u l=0.13u
 xo6n2 o6m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo6p1 off6 code6 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo6p2 off6 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo6in on6 off6 avss avss sg13_lv_nmos w=1u l=0.13u
+xo6ip on6 off6 avdd avdd sg13_lv_pmos w=2u l=0.13u
 xo7n1 off7 code7 o7m avss sg13_lv_nmos w=1u l=0.13u
 xo7n2 o7m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo7p1 off7 code7 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo7p2 off7 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo7in on7 off7 avss avss sg13_lv_nmos w=1u l=0.13u
+xo7ip on7 off7 avdd avdd sg13_lv_pmos w=2u l=0.13u
 xo8n1 off8 code8 o8m avss sg13_lv_nmos w=1u l=0.13u
 xo8n2 o8m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo8p1 off8 code8 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo8p2 off8 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo8in on8 off8 avss avss sg13_lv_nmos w=2u l=0.13u
+xo8ip on8 off8 avdd avdd sg13_lv_pmos w=4u l=0.13u
 xo9n1 off9 code9 o9m avss sg13_lv_nmos w=1u l=0.13u
 xo9n2 o9m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo9p1 off9 code9 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo9p2 off9 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
+xo9in on9 off9 avss avss sg13_lv_nmos w=4u l=0.13u
+xo9ip on9 off9 avdd avdd sg13_lv_pmos w=8u l=0.13u
 
 * Drivers scaled with the cascode gates from bit 3 up, so every bit
 * changes over at about the same time after set
@@ -43,10 +51,10 @@ xb2 code2 en pd vc_lo gn2 gd2 avdd avss steer_bit s=1
 xb3 code3 en pd vc_lo gn3 gd3 avdd avss steer_bit s=1
 xb4 code4 en pd vc_lo gn4 gd4 avdd avss steer_bit s=2
 xb5 code5 en pd vc_lo gn5 gd5 avdd avss steer_bit s=4
-xb6 code6 en off6 vc_hi gn6 gd6 avdd avss steer_bit s=8
-xb7 code7 en off7 vc_hi gn7 gd7 avdd avss steer_bit s=16
-xb8 code8 en off8 vc_hi gn8 gd8 avdd avss steer_bit s=32
-xb9 code9 en off9 vc_hi gn9 gd9 avdd avss steer_bit s=64
+xb6 code6 en pd vc_hi gn6 gd6 avdd avss steer_bit s=8
+xb7 code7 en pd vc_hi gn7 gd7 avdd avss steer_bit s=16
+xb8 code8 en pd vc_hi gn8 gd8 avdd avss steer_bit s=32
+xb9 code9 en pd vc_hi gn9 gd9 avdd avss steer_bit s=64
 
 * estimated wire load on en along the ten bits
 cwen en avss 15f
@@ -80,7 +88,8 @@ xmgnn1 gn nsel gnm avss sg13_lv_nmos w={s*1u} l=0.13u
 xmgnn2 gnm nseld avss avss sg13_lv_nmos w={s*1u} l=0.13u
 
 * Dump cascode gate, vc while off is low and the bit is not steered to the
-* node. It falls only with the delayed copy, so the dump lets go after the
+* node. An idle bit of 6 to 9 keeps it at vc too, so its drain sits near vc
+* less a threshold while the bit's own switch is open. It falls only with the delayed copy, so the dump lets go after the
 * node cascode conducts, and it rises first on release. Its helper (hd) is
 * off one inverter before the pull-down engages.
 xmgdp1 gdp off vc avdd sg13_lv_pmos w={s*4u} l=0.13u
