@@ -179,10 +179,12 @@ xfh vg_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=8
 xdhc vg_hi vc_hi xd_hi avss sg13_lv_nmos w=11.6u l=0.5u
 xdh xd_hi vg_hi avss avss sg13_lv_nmos w=5.8u l=2u
 
-* cascode line, bits 6 to 9, 1 LSB, top at the steering cascodes' density
-xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u
+* Cascode line, bits 6 to 9: self-cascode on 4 LSB, top at four times the
+* steering cascodes' density as on vc_lo, bottom in triode. It holds the
+* sources of bits 6 to 9 near 0.23 V from ss_cold to ff_hot.
+xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=4
 xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=0.15u l=0.5u
-xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=0.5u l=8u
+xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=1.5u l=4.3u
 
 * Boost help for the bits 6 to 9 lines. At wake vp_h cannot move until its
 * one-LSB replica runs, so every boost here hangs from vph_b, a boost copy of
@@ -221,8 +223,8 @@ xhpd vgb_hi boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 * copy's feed tracks the LSB only loosely.
 xfchb fchb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=4
 xsfchb dchb boost_b fchb avdd sg13_lv_pmos w=2u l=0.13u
-xvhbt dchb dchb zc_hb avss sg13_lv_nmos w=0.15u l=0.5u m=8
-xvhbb zc_hb dchb avss avss sg13_lv_nmos w=0.5u l=8u m=8
+xvhbt dchb dchb zc_hb avss sg13_lv_nmos w=0.15u l=0.5u m=2
+xvhbb zc_hb dchb avss avss sg13_lv_nmos w=1.5u l=4.3u m=2
 xdchpd dchb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 
 * follower: NMOS pair, PMOS mirror, tail on the vg_lo boost copy
