@@ -289,3 +289,47 @@ the source's drain moves 15 to 30 mV, and the source's output conductance at
 0.2 to 0.25 V is 0.25 to 0.5 per volt of its current. The shape is the same
 for every bit at one density and one source voltage, so the trim takes most
 of it out, but the row stays open.
+
+Idle bits 6 to 9 switched off below their cascodes
+--------------------------------------------------
+The leak of the entry above is fixed. Each of bits 6 to 9 now has an NMOS
+switch between its source and its cascodes (2u/0.13u per 16 LSB, gates on6
+to on9 from the steering block). An idle bit opens the switch and keeps its
+dump cascode gate at vc_hi, so its cascode sources float up to about 0.68 V
+at tt and the node cascode (gate at avss) is cut off with a reverse Vgs.
+``steer_leak`` at ff_hot fell from 94% to 0.15% of the LSB. What was left was
+not channel current. An operating point at ff_hot with the node at 1.32 V
+gave picoamps of drain current in every node cascode, but about 3 pA of
+gate-drain tunnelling per 0.3u of node cascode width (1.5 nA in bit 9 alone).
+That current goes with the width of the idle node cascodes, so bits 6 to 9
+now run their cascodes at twice the density (2.4u per 16 LSB), which gave
+0.080% at ff_hot, 0.028% at ff_cold and under 0.01% at tt, ss_cold and
+ss_hot.
+
+Bits 6 to 9 sources near triode at ff_hot
+-----------------------------------------
+With the cascodes of bits 6 to 9 at twice the density, the one-LSB vc_hi line
+(top 0.15u/0.5u, bottom 0.5u/8u) put the source of bit 9 at 107 mV at ff_hot
+with the node at the supply, and ``steer_sweep`` gave 12.1% for bit 9. The
+line's level fell at the fast corner while vc_lo's rose. The line is now
+built like vc_lo, a self-cascode on 4 LSB with its top at four times the
+cascodes' density and a 1.5u/4.3u bottom. Operating points with the node at
+VDD/3 less 20 mV put the bit-9 cascode source at 0.235 V at ss_cold and
+0.230 V at ff_hot, and bit 9 came to 1.98% (ss_cold) and 2.35% (ff_hot) in
+``steer_sweep``.
+
+Smaller drawn node made code 32 short
+-------------------------------------
+With bits 6 to 9 in 16-LSB fingers the extracted core fell from 2100 to 300
+devices, and ``function`` took about 1.5 minutes a corner. The node wiring in
+the extracted netlist fell from 278 fF to 63 fF, and with the drain junctions
+the node lost about 0.35 pF. Code 1 at trim 32 came to 328 ns instead of
+438 ns, and code 32 to 8.6 ns, 16% short (``function``, tt). The faster
+code-32 ramp (about 90 mV/ns) drives some 50 uA through the comparator's
+570 fF slope lead, more than its 40 uA tail, and the stop came 45 mV above
+vth. A timing capacitor of 17u x 17u instead of 10u x 10u, tried in the
+worktree and not kept, brought code 1 back to 439 ns and the ratio error to
+3.5% at tt, 5.3% at ss_cold, 7.1% at ss_hot, 3.7% at ff_hot and 1.8% at
+ff_cold, with code 8 within 1.0% everywhere and code 32 short. The timing
+capacitor and the comparator's lead, which was sized against the old
+wiring, still have to follow the smaller node.
