@@ -22,26 +22,26 @@ xo6n1 off6 code6 o6m avss sg13_lv_nmos w=1u l=0.13u
 xo6n2 o6m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo6p1 off6 code6 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo6p2 off6 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
-xo6in on6 off6 avss avss sg13_lv_nmos w=1u l=0.13u
-xo6ip on6 off6 avdd avdd sg13_lv_pmos w=2u l=0.13u
+xo6in on6 off6 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xo6ip on6 off6 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo7n1 off7 code7 o7m avss sg13_lv_nmos w=1u l=0.13u
 xo7n2 o7m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo7p1 off7 code7 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo7p2 off7 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
-xo7in on7 off7 avss avss sg13_lv_nmos w=1u l=0.13u
-xo7ip on7 off7 avdd avdd sg13_lv_pmos w=2u l=0.13u
+xo7in on7 off7 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xo7ip on7 off7 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo8n1 off8 code8 o8m avss sg13_lv_nmos w=1u l=0.13u
 xo8n2 o8m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo8p1 off8 code8 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo8p2 off8 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
-xo8in on8 off8 avss avss sg13_lv_nmos w=2u l=0.13u
-xo8ip on8 off8 avdd avdd sg13_lv_pmos w=4u l=0.13u
+xo8in on8 off8 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xo8ip on8 off8 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo9n1 off9 code9 o9m avss sg13_lv_nmos w=1u l=0.13u
 xo9n2 o9m pd_b avss avss sg13_lv_nmos w=1u l=0.13u
 xo9p1 off9 code9 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo9p2 off9 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
-xo9in on9 off9 avss avss sg13_lv_nmos w=4u l=0.13u
-xo9ip on9 off9 avdd avdd sg13_lv_pmos w=8u l=0.13u
+xo9in on9 off9 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xo9ip on9 off9 avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * Drivers scaled with the cascode gates from bit 3 up, so every bit
 * changes over at about the same time after set
