@@ -333,3 +333,24 @@ worktree and not kept, brought code 1 back to 439 ns and the ratio error to
 ff_cold, with code 8 within 1.0% everywhere and code 32 short. The timing
 capacitor and the comparator's lead, which was sized against the old
 wiring, still have to follow the smaller node.
+
+Supply and power-down current of the new steering
+-------------------------------------------------
+``supply`` at tt (trim 63, code 8 at 10 MHz) came to 622 uA against 500 uA.
+An operating point at tt and trim 63 with every bit unselected drew 163 uA
+through the dump cascodes, because bits 0 to 5 flow all the time (63 LSB at
+about 2.6 uA), and 227 uA in the bias block. ``powerdown`` at ff_hot came to
+2.14 uA against 2 uA (5.6 uA with the first cut of the steering), and 2.10 uA
+once the drivers of the switch gates were cut to 0.5u/1u. An operating point
+in power-down at ff_hot put 0.85 uA in the steering block, 0.46 uA in the
+bias block and 0.52 uA through the off stacks of cascodes and sources. Both
+rows are open.
+
+Bit 6 strong once its replica matched the unit
+----------------------------------------------
+The bits 6 to 9 line is now fed by a replica of the 5.5u/16u unit under a
+0.3u/0.5u cascode, where it had a 5u/16u replica under a 1u/1u cascode. An
+operating point at tt with the node at 0.8 V gave bit 6 at 69.1 LSB and bit 9
+at 553 LSB, and ``dac_step`` at tt gave 2.28 mA for bits 6 to 9 together
+against 2.04 mA with the first cut. The line diode (5.8u/2u) was set for
+65 LSB with the narrower replica, so it has to grow to about 6.2u.
