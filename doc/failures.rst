@@ -353,4 +353,5 @@ The bits 6 to 9 line is now fed by a replica of the 5.5u/16u unit under a
 operating point at tt with the node at 0.8 V gave bit 6 at 69.1 LSB and bit 9
 at 553 LSB, and ``dac_step`` at tt gave 2.28 mA for bits 6 to 9 together
 against 2.04 mA with the first cut. The line diode (5.8u/2u) was set for
-65 LSB with the narrower replica, so it has to grow to about 6.2u.
+65 LSB with the narrower replica. In the same check a 6.1u diode gave
+bit 6 at 65.4 LSB, and 6.2u gave 64.2 LSB. The diode is not changed here.
