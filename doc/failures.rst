@@ -332,3 +332,69 @@ leaked about 10 uA out of the node at ff_hot in ``core_delay``, which made a
 source would hold them. When the extracted node grew, the code-1 crossing
 fell outside its Set pulse and the bench printed wrong delays, so it now
 prints nothing unless each crossing falls inside its own pulse.
+
+Idle bits 6 to 9 switched off below their cascodes
+--------------------------------------------------
+The leak of the entry above is fixed. Each of bits 6 to 9 now has an NMOS
+switch between its source and its cascodes (2u/0.13u per 16 LSB, gates on6
+to on9 from the steering block). An idle bit opens the switch and keeps its
+dump cascode gate at vc_hi, so its cascode sources float up to about 0.68 V
+at tt and the node cascode (gate at avss) is cut off with a reverse Vgs.
+``steer_leak`` at ff_hot fell from 94% to 0.15% of the LSB. What was left was
+not channel current. An operating point at ff_hot with the node at 1.32 V
+gave picoamps of drain current in every node cascode, but about 3 pA of
+gate-drain tunnelling per 0.3u of node cascode width (1.5 nA in bit 9 alone).
+That current goes with the width of the idle node cascodes, so bits 6 to 9
+now run their cascodes at twice the density (2.4u per 16 LSB), which gave
+0.080% at ff_hot, 0.028% at ff_cold and under 0.01% at tt, ss_cold and
+ss_hot.
+
+Bits 6 to 9 sources near triode at ff_hot
+-----------------------------------------
+With the cascodes of bits 6 to 9 at twice the density, the one-LSB vc_hi line
+(top 0.15u/0.5u, bottom 0.5u/8u) put the source of bit 9 at 107 mV at ff_hot
+with the node at the supply, and ``steer_sweep`` gave 12.1% for bit 9. The
+line's level fell at the fast corner while vc_lo's rose. The line is now
+built like vc_lo, a self-cascode on 4 LSB with its top at four times the
+cascodes' density and a 1.5u/4.3u bottom. Operating points with the node at
+VDD/3 less 20 mV put the bit-9 cascode source at 0.235 V at ss_cold and
+0.230 V at ff_hot, and bit 9 came to 1.98% (ss_cold) and 2.35% (ff_hot) in
+``steer_sweep``.
+
+Smaller drawn node made code 32 short
+-------------------------------------
+With bits 6 to 9 in 16-LSB fingers the extracted core fell from 2100 to 300
+devices, and ``function`` took about 1.5 minutes a corner. The node wiring in
+the extracted netlist fell from 278 fF to 63 fF, and with the drain junctions
+the node lost about 0.35 pF. Code 1 at trim 32 came to 328 ns instead of
+438 ns, and code 32 to 8.6 ns, 16% short (``function``, tt). The faster
+code-32 ramp (about 90 mV/ns) drives some 50 uA through the comparator's
+570 fF slope lead, more than its 40 uA tail, and the stop came 45 mV above
+vth. A timing capacitor of 17u x 17u instead of 10u x 10u, tried in the
+worktree and not kept, brought code 1 back to 439 ns and the ratio error to
+3.5% at tt, 5.3% at ss_cold, 7.1% at ss_hot, 3.7% at ff_hot and 1.8% at
+ff_cold, with code 8 within 1.0% everywhere and code 32 short. The timing
+capacitor and the comparator's lead, which was sized against the old
+wiring, still have to follow the smaller node.
+
+Supply and power-down current of the new steering
+-------------------------------------------------
+``supply`` at tt (trim 63, code 8 at 10 MHz) came to 622 uA against 500 uA.
+An operating point at tt and trim 63 with every bit unselected drew 163 uA
+through the dump cascodes, because bits 0 to 5 flow all the time (63 LSB at
+about 2.6 uA), and 227 uA in the bias block. ``powerdown`` at ff_hot came to
+2.14 uA against 2 uA (5.6 uA with the first cut of the steering), and 2.10 uA
+once the drivers of the switch gates were cut to 0.5u/1u. An operating point
+in power-down at ff_hot put 0.85 uA in the steering block, 0.46 uA in the
+bias block and 0.52 uA through the off stacks of cascodes and sources. Both
+rows are open.
+
+Bit 6 strong once its replica matched the unit
+----------------------------------------------
+The bits 6 to 9 line is now fed by a replica of the 5.5u/16u unit under a
+0.3u/0.5u cascode, where it had a 5u/16u replica under a 1u/1u cascode. An
+operating point at tt with the node at 0.8 V gave bit 6 at 69.1 LSB and bit 9
+at 553 LSB, and ``dac_step`` at tt gave 2.28 mA for bits 6 to 9 together
+against 2.04 mA with the first cut. The line diode (5.8u/2u) was set for
+65 LSB with the narrower replica. In the same check a 6.1u diode gave
+bit 6 at 65.4 LSB, and 6.2u gave 64.2 LSB. The diode is not changed here.
