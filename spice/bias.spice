@@ -177,7 +177,7 @@ xfh vg_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=8
 * 6 near 65 LSB, which takes up part of the fixed delay that lengthens
 * code 64, because at 5u the narrow-width effect puts bit 6 near 77 LSB.
 xdhc vg_hi vc_hi xd_hi avss sg13_lv_nmos w=11.6u l=0.5u
-xdh xd_hi vg_hi avss avss sg13_lv_nmos w=5.8u l=2u
+xdh xd_hi vg_hi avss avss sg13_lv_nmos w=6.1u l=2u
 
 * Cascode line, bits 6 to 9: self-cascode on 4 LSB, top at four times the
 * steering cascodes' density as on vc_lo, bottom in triode. It holds the
@@ -212,7 +212,7 @@ xfhb fhb vph_b avdd avdd sg13_lv_pmos w=4u l=2u m=64
 * NMOS, so the feed's drain sits near vg_hi as the line feed's does
 xsfhb vgb_hi feed_on fhb avss sg13_lv_nmos w=8u l=0.13u
 xdhbc vgb_hi dchb xd_hb avss sg13_lv_nmos w=11.6u l=0.5u m=8
-xdhb xd_hb vgb_hi avss avss sg13_lv_nmos w=5.8u l=2u m=8
+xdhb xd_hb vgb_hi avss avss sg13_lv_nmos w=6.1u l=2u m=8
 xhgn vg_hi tg vgb_hi avss sg13_lv_nmos w=8u l=0.13u
 xhgp vg_hi tg_b vgb_hi avdd sg13_lv_pmos w=8u l=0.13u
 xhpd vgb_hi boost_b avss avss sg13_lv_nmos w=0.3u l=1u

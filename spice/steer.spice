@@ -51,10 +51,10 @@ xb2 code2 en pd vc_lo gn2 gd2 avdd avss steer_bit s=1
 xb3 code3 en pd vc_lo gn3 gd3 avdd avss steer_bit s=1
 xb4 code4 en pd vc_lo gn4 gd4 avdd avss steer_bit s=2
 xb5 code5 en pd vc_lo gn5 gd5 avdd avss steer_bit s=4
-xb6 code6 en pd vc_hi gn6 gd6 avdd avss steer_bit s=8
-xb7 code7 en pd vc_hi gn7 gd7 avdd avss steer_bit s=16
-xb8 code8 en pd vc_hi gn8 gd8 avdd avss steer_bit s=32
-xb9 code9 en pd vc_hi gn9 gd9 avdd avss steer_bit s=64
+xb6 code6 en pd vc_hi gn6 gd6 avdd avss steer_bit s=4
+xb7 code7 en pd vc_hi gn7 gd7 avdd avss steer_bit s=8
+xb8 code8 en pd vc_hi gn8 gd8 avdd avss steer_bit s=16
+xb9 code9 en pd vc_hi gn9 gd9 avdd avss steer_bit s=32
 
 * estimated wire load on en along the ten bits
 cwen en avss 15f
