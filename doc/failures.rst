@@ -375,7 +375,11 @@ worktree and not kept, brought code 1 back to 439 ns and the ratio error to
 3.5% at tt, 5.3% at ss_cold, 7.1% at ss_hot, 3.7% at ff_hot and 1.8% at
 ff_cold, with code 8 within 1.0% everywhere and code 32 short. The timing
 capacitor and the comparator's lead, which was sized against the old
-wiring, still have to follow the smaller node.
+wiring, still had to follow the smaller node. The comparator's lead was
+then resized on the extracted core (650 fF), and the timing capacitor grown
+to 18.7u x 18.7u (0.52 pF), which put code 1 at trim 32 at 501.5 ns and the
+ratio error at 0.32% (tt), 1.27% (ss_cold), 0.87% (ss_hot), 0.67% (ff_hot)
+and 0.54% (ff_cold) in ``function`` on the extracted core.
 
 Supply and power-down current of the new steering
 -------------------------------------------------
@@ -386,8 +390,14 @@ about 2.6 uA), and 227 uA in the bias block. ``powerdown`` at ff_hot came to
 2.14 uA against 2 uA (5.6 uA with the first cut of the steering), and 2.10 uA
 once the drivers of the switch gates were cut to 0.5u/1u. An operating point
 in power-down at ff_hot put 0.85 uA in the steering block, 0.46 uA in the
-bias block and 0.52 uA through the off stacks of cascodes and sources. Both
-rows are open.
+bias block and 0.52 uA through the off stacks of cascodes and sources. The
+drivers of bits 6 to 9 were then halved with their cascodes (which had been
+halved for the gate leakage of the node cascodes), and ``powerdown`` at
+ff_hot came to 1.94 uA. With the comparator's larger tail the supply rose
+further: 649 uA at tt, of which 235 uA in the bias block, 49 uA into iref,
+355 uA in the core (about 172 uA in the comparator, about 165 uA of bits 0
+to 5 through the dumps at trim 63), 5 uA in the steering and 5 uA in the
+output gate. The supply row is open.
 
 Bit 6 strong once its replica matched the unit
 ----------------------------------------------
@@ -397,4 +407,29 @@ operating point at tt with the node at 0.8 V gave bit 6 at 69.1 LSB and bit 9
 at 553 LSB, and ``dac_step`` at tt gave 2.28 mA for bits 6 to 9 together
 against 2.04 mA with the first cut. The line diode (5.8u/2u) was set for
 65 LSB with the narrower replica. In the same check a 6.1u diode gave
-bit 6 at 65.4 LSB, and 6.2u gave 64.2 LSB. The diode is not changed here.
+bit 6 at 65.4 LSB, and 6.2u gave 64.2 LSB. The diode (and its boost copy)
+is now 6.1u.
+
+Diode loads slowed the comparator
+---------------------------------
+Diode loads on both outputs of the comparator's first stage, with the slope
+lead kept on the mirror diode, made the constant lag 700 to 1000 ps in
+``comparator_delay`` at all five corners. With a stage gain above one, the
+lead plate adds a pole at the mirror node that lags more than the plate
+leads. Shunt diodes beside the current mirror, each taking about a third of
+its side's current, lower the first stage's output resistance instead.
+
+A larger lead plate stopped scaling with the slope
+--------------------------------------------------
+At 21.75 um the lead moved the code-dependent delay at code 32 by -220 ps at
+tt but -350 ps at ss_hot, and its spread over the corners went to 353 ps
+(``core_delay``, extracted). The lead current at code 32 (C s, about 36 uA)
+outgrows the current on the mirror side. The plate is 20.75 um.
+
+A larger tail cost idle current
+-------------------------------
+A 60 uA tail took the comparator's idle current to 210 uA at tt in
+``comparator_delay``, because while the node is high the clamp and the
+second stage's replica each carry the whole mirror current. The shunt
+diodes brought it back to 172 uA, still above the 150 uA that the supply
+budget gives the comparator.
