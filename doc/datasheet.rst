@@ -8,34 +8,96 @@ code. A 6-bit trim of the DAC's unit current sets the scale, and a
 successive-approximation search that counts both edges of a 200 MHz clock
 across a code-1 pulse finds it on chip.
 
-This page describes the analog macro as simulated on the schematic. Every
-figure names the run that made it. The trim search logic, the Python model
-and the drawn core are still to come, and the rows that depend on them are
-listed in ``signoff/pending``.
+This page describes the analog macro. The core (timing capacitor, reset
+switch, steering cascodes, comparator and divider) is drawn, and every
+bench that includes it runs on its extracted netlist (capacitance only).
+The rest is simulated on the schematic. Every figure names the run that
+made it. The trim search logic and the Python model are still to come, and
+the rows that depend on them are listed in ``signoff/pending``.
 
 Operation
 ---------
 
-While Set is low, a PMOS switch holds the timing node (0.85 pF of MIM plus
-the comparator's 150 fF lead capacitor and the switch junctions, about
-1.15 pF) at avdd. When Set rises, every bit selected by the code steers its
-current from the dump to the node, and the node ramps down at about
-1.6 mV/ns per unit of code. The comparator compares the node with the
-divider tap at avdd/3. Its decision sets the stop latch, which returns every
-bit to the dump at once, so the node halts a few millivolts below the
-threshold and no current source leaves saturation. The output is the NOR of
-the delayed set_b and stop, and it drives the gate of the amplifier's
-pull-down switch (about 200 fF). When Set falls, stop clears and the node
-recharges within a few nanoseconds.
+While Set is low, a PMOS switch holds the timing node at avdd. The node
+holds about 1.25 pF: 0.52 pF of MIM, the comparator's 650 fF slope-lead
+capacitor, the drains of the node cascodes and the drawn wiring. When Set
+rises, every bit selected by the code steers its current from the dump to
+the node, and the node ramps down at about 1.6 mV/ns per unit of code. The
+comparator compares the node with the divider tap at avdd/3. Its decision
+sets the stop latch, which returns every bit to the dump at once, so the
+node halts a few millivolts below the threshold and no source leaves
+saturation. The output is the NOR of stop, the delayed set_b and the
+undelayed set_b, so it is held low whenever Set is low, and it drives the
+gate of the amplifier's pull-down switch (about 200 fF). When Set falls,
+stop clears and the node recharges within a few nanoseconds.
+
+Each bit is one NMOS source and two cascodes, one with its drain on the
+node and one with its drain on avdd (the dump). The cascode that carries the
+current has its gate on the cascode line (vc_lo for bits 0 to 5, vc_hi for
+bits 6 to 9) and the other's gate is at avss, driven by low-swing drivers
+whose high rail is the line. The source's drain therefore sits at one
+voltage whichever way the current goes, so no node inside a selected bit
+moves when it is switched, and its wire from the DAC holds still during the
+ramp. Every bit runs at one current density (one 0.3u/0.5u cascode finger
+per LSB in bits 0 to 5, 16-LSB fingers in bits 6 to 9), so what is left of
+the node voltage's effect on the bit current is common to the codes and
+the trim takes it out. The dump lets go only once the node cascode
+conducts, and comes back first.
 
 Bits 0 to 5 always flow, into the node or the dump, and stop only in
-power-down. Bits 6 to 9 switch off at their cascode gates when unselected,
-on a gate line of their own, so switching them does not disturb the
-precise bits. The comparator couples the node into its mirror through a
-150 fF capacitor, which makes it decide a fixed time ahead of the crossing
-on any steady ramp. Five inverters on the set path of the output NOR delay
-the rising edge of the pulse by the start-up time of the steering, so the
-remaining fixed delays cancel between the two edges.
+power-down. Bits 6 to 9 are switched off below their cascodes by a series
+switch when unselected, on a gate line of their own, so switching them does
+not disturb the precise bits. An idle bit of 6 to 9 keeps its dump cascode
+on, so its source wire floats up and its node cascode is cut off hard. The
+comparator couples the node into its mirror through the lead capacitor,
+which makes it decide a fixed time ahead of the crossing on any steady
+ramp. Five inverters on the set path of the output NOR delay the rising
+edge of the pulse by the start-up time of the steering, so the remaining
+fixed delays cancel between the two edges.
+
+Mismatch budget
+---------------
+
+Width at code k against code 1 depends on the ratio of the selected bits'
+current to bit 0's, so the budget is the sigma of any code's current against
+code 1. The kit gives 3.9 mV um for VT and 0.5% um for the current factor of
+lv NMOS. A source at gm/ID near 10 gives 0.21% for bit 0 (352 um2, four
+units as a series-parallel pair) and 0.15% for bit 1. A cascode's VT
+mismatch reaches the current through the source's output conductance, which
+near the edge of saturation is 0.25 to 0.5 /V. With one 0.3u/0.5u finger
+(10 mV sigma) that adds 0.27% to bit 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Source
+     - Cascode
+     - Total
+   * - 0
+     - 0.21%
+     - 0.27%
+     - 0.34%
+   * - 1
+     - 0.15%
+     - 0.19%
+     - 0.24%
+   * - 2
+     - 0.21%
+     - 0.14%
+     - 0.25%
+   * - 5
+     - 0.07%
+     - 0.05%
+     - 0.09%
+
+The worst code against code 1 is code 4, at 0.42% sigma by this
+calculation and 0.46% over 30 samples of a DC bench at tt (first cut of the
+cascode steering, schematic). That is over the plan's 0.35%, and at ss_cold
+the cascode's share about doubles, because the source sits closer to the
+edge of saturation there. Cascodes of the same W/L and about 16 times the
+area in bits 0 to 2 would bring it under the budget for a few fF more on
+the node.
 
 Ports
 -----

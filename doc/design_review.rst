@@ -129,3 +129,161 @@ in ``doc/review_runs.rst``.
      - A logic-bench case changing code_in at that limit over several
        clock phases, to come with the logic (listed in
        ``signoff/pending``).
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read and simulated in short runs, and
+eight more faults held. Each is fixed below or stays open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - high
+     - Codes 1 to 32 ran 2.66% (tt) and 2.91% (ff_hot) off before any
+       mismatch. The node switch was a third device above the bit's
+       cascode, left saturation over the last 0.25 V, and the bit's drain
+       and source then followed the node and released their charge.
+     - The node and dump switches are now the bits' cascodes, their gates
+       driven between a cascode line and avss by low-swing drivers, one
+       finger per LSB (0.3u/0.5u in bits 0 to 5, 16-LSB fingers of 2.4u in
+       bits 6 to 9). The source of a selected bit sits near 0.2 to 0.3 V
+       whichever way its current goes.
+     - ``steer_sweep`` (row ``steer_flat``) at every corner, ``function``
+       and ``codes`` at every corner.
+   * - 15
+     - high
+     - The 1u by 1u cascodes added about 0.5% sigma to bit 0, so the worst
+       of ten samples came to 3.93%.
+     - The budget is redone for the new steering in the datasheet (any
+       code against code 1 near 0.42% sigma at tt, bit 0's cascode
+       dominating).
+     - ``codes_1_to_32_mismatch``.
+   * - 16
+     - high
+     - Bits 6 to 9 were dead for microseconds after a wake, because their
+       boost hung from a line that had not moved yet.
+     - Every bits 6 to 9 boost hangs from a boost copy of vp_h driven by
+       replicas on the vg_lo and vc_lo boost copies, vc_hi is driven by a
+       follower to a copy of its level, and the boost at wake is 250 ns.
+     - ``wake`` fires codes 1, 64 and 1023 as first pulses (rows
+       ``wake_first_pulse``, ``wake_code64``, ``wake_code1023``).
+   * - 17
+     - high
+     - Drain wires from the array to the core would join the discharge.
+     - The source wires now end on the cascodes, so they hold still during
+       the ramp. The node cascodes line the node trunk in the drawn core.
+     - ``steer_sweep`` with 20 fF on every source wire, ``codes`` on the
+       extracted core.
+   * - 18
+     - medium
+     - The comparator's tail had 81 mV across it at ss_cold and ran in
+       triode.
+     - A local low-density tail bias and a pair in weak inversion.
+     - ``comparator_delay`` prints ``tail_vds_v`` (0.121 V at ss_cold).
+   * - 19
+     - high
+     - A 130 ps runt reaching 76% of the supply at every fall of Set.
+     - A third NOR input from the undelayed set_b holds the output low
+       while Set is low.
+     - Row ``output_low_after_pulse`` (``function``) at every corner.
+   * - 20
+     - medium
+     - The trim ran out at ss, 85 C, 1.32 V (trim 63, code 1 at 511 ns).
+     - Trim (200 + trim) / (259 - trim), steps near 0.76% of width.
+     - ``make crossed`` (``code1`` at eight crossings, row
+       ``trim_inside``), recorded in ``doc/crossed_runs.rst``.
+   * - 21
+     - high
+     - The four locked corners missed the fast and cold error of the short
+       codes.
+     - A fifth locked corner, ff_cold.
+     - Every row at every corner.
+
+Review of the cascode steering
+------------------------------
+
+The cascode steering changed the architecture, so its netlists (first cut,
+with the fix for the idle leakage described to the reviewer) were reviewed
+against the specification and the plan by working concrete cases through
+them, with block runs on the schematic at tt, ss_cold and ff_hot. The idle
+bits 6 to 9 leaking out of the node (up to 5.3 uA at ff_hot, their node
+cascode at Vgs = 0 over a collapsed source) was already known and is fixed
+by a series switch in each of bits 6 to 9, below its cascodes. Five faults
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - high
+     - vc_hi collapses when bits 6 to 9 switch at 10 MHz. Every pulse takes
+       the gate charge of the node cascode at Set and of the dump cascode
+       at stop from the line. With a 1-LSB feed, code 1023 at tt took
+       vc_hi from 671 to 164 mV over ten pulses and the third pulse was
+       about 2.1 ns wide, and bit 6 fell 7.5% over ten code-64 pulses.
+     - Partly. The line is now a self-cascode on a 4-LSB feed, the bits 6
+       to 9 cascodes were halved and their drivers with them. A feed that
+       covers code 1023 at 10 MHz (about 26 uA) does not fit the supply
+       budget yet. Open.
+     - To come: a repeat case at codes 64 and 1023 (``signoff/pending``).
+   * - 23
+     - high
+     - At ff_hot the NMOS helpers of the idle drivers leaked 1.66 uA of the
+       1.84 uA vc_hi feed, so vc_hi sat at 306 mV and bits 6 and 9 fell
+       into triode (bit 6 at 30.7 LSB).
+     - The series switch lets an idle bit keep its dump gate at vc_hi, the
+       line has a 4-LSB feed and the drivers are halved. Not yet checked
+       on the line itself at ff_hot.
+     - ``wake`` (code 64 and 1023) at ff_hot. A check of vc_hi at ff_hot
+       is still to come (``signoff/pending``).
+   * - 24
+     - medium
+     - A bit of 6 to 9 selected 20 ns before Set kicks vg_hi as its source
+       leaves triode: bit 9 carried 25.5% too much current on its first
+       pulse at tt, and bit 6 2.1%.
+     - None yet. A change of bits 6 to 9 needs about five vg_hi time
+       constants before Set, a rule for the logic and the datasheet, or a
+       buffered vg_hi.
+     - To come with the logic (``signoff/pending``).
+   * - 25
+     - medium
+     - Bit 0's single 0.3u/0.5u cascode finger has 10 mV of VT sigma, which
+       reaches the current through the source's output conductance: code 2
+       against code 1 comes to 0.31% sigma at tt and 0.73% at ss_cold,
+       against the 0.35% budget.
+     - None yet. Bits 0 to 2 need cascodes of the same W/L and about 16
+       times the area.
+     - ``codes_1_to_32_mismatch`` (samples at tt only).
+   * - 26
+     - low
+     - With every bit idle at ff_hot the node still lost 3.5 nA (0.17% of
+       the LSB).
+     - It was gate-drain tunnelling of the idle node cascodes. The bits 6
+       to 9 cascodes now run at twice the density (half the width),
+       0.080% at ff_hot.
+     - ``steer_leak`` (row ``idle_switch_leakage``) at every corner.
+
+Checked and found sound in the same review: the headroom of bit 0 at
+ss_cold and ff_cold, make before break at Set and at stop at ss_cold (no
+break, node current repeating within 0.02% from the second pulse), the
+vc_lo dip at ss_cold (4.7 mV at code 9, 20 mV at code 63), the charge
+injected at Set (not growing with the code: one matched delay tuned at
+code 32 leaves about -0.35% at code 8), and the idle sources of bits 6 to 9
+floating up with the series switch (607 to 630 mV at tt, 320 to 345 mV at
+ff_hot), with sK settled within 20 ns of a bit coming on. Power-down and
+the whole generator were not part of that review.

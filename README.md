@@ -9,28 +9,33 @@ successive-approximation search that counts 200 MHz clock edges across a
 code-1 pulse, holds the code-1 width within 2.5%.
 
 The width comes from capacitor-discharge timing. While Set is low a PMOS
-switch holds the timing node (a 0.85 pF MIM capacitor and the comparator's
-150 fF lead capacitor, about 1.15 pF in all) at the supply. When Set rises, the
-selected bits of a binary-weighted cascoded NMOS current DAC discharge it, and
-a comparator against a one-third-supply divider ends the pulse. The
+switch holds the timing node (a 0.52 pF MIM capacitor, the comparator's
+650 fF lead capacitor, the node cascodes' drains and the drawn wiring, about
+1.25 pF in all) at the supply. When Set rises, the selected bits of a
+binary-weighted NMOS current DAC discharge it through their node cascodes,
+and a comparator against a one-third-supply divider ends the pulse. Each
+bit's two cascodes are its switches: the one on the node or the one on the
+dump carries the current, so the source's drain never moves. The
 comparator's decision is latched (stop), which at once returns every bit to
-its dump, so the node halts just below the threshold and no current source
-leaves saturation.
+its dump, so the node halts just below the threshold and no source leaves
+saturation.
 
 ```
- iref  trim[5:0] boost pd                 code[9:0]  set
-   |       |       |    |                     |        |
-   v       v       v    v                     v        |
- +-------------------------+ vg_lo vc_lo  +--------+   |    +-----------------------------+
- | bias                    |------------->| dac    |   |    | core                        |
- | reference, trim legs,   | vg_hi vc_hi  | 10 bits|d[9:0]  |  steer --> node <-- tcap    |
- | gate lines, boost       |------------->|        |------->|             |               |
- +-------------------------+              +--------+        |  divider -> comparator      |
-            | vbp                                           |   (vth)     | stop (latch)  |
-            +---------------------------------------------->|             |               |
-                                                            +-------------|---------------+
-                                                                          v
-                                                 set ---> pulse_nor ---> pulse (200 fF gate)
+ iref  trim[5:0] boost pd         code[9:0]  set
+   |       |       |    |             |        |
+   v       v       v    v             v        |
+ +-------------------------+     +---------+   |
+ | bias                    |     | steer   |<--+------------------+
+ | reference, trim legs,   |---->| drivers |   |                  |
+ | gate and cascode lines, |vc   +---------+   |    +-------------|-----------------+
+ | boost                   |       | gn, gd    |    | core (drawn)                  |
+ +-------------------------+       +---------------->| cascodes --> node <-- tcap    |
+   | vg_lo vg_hi    | vbp          +--------+ s[9:0] |               |               |
+   +-------------------------------> dac    |------->| divider --> comparator        |
+                    +------------->| sources|        |  (vth)        | stop (latch)  |
+                                   +--------+        +---------------|---------------+
+                                                                     v
+                                            set ---> pulse_nor ---> pulse (200 fF gate)
 ```
 
 ## Results
