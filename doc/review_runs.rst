@@ -370,3 +370,50 @@ power-downs of their own. The new ``wake`` took 194 to 256 s of CPU at the
 five corners (256 s at tt) on a machine shared with other runs, where the
 earlier bench took 185 s at tt on the same machine. It has not been timed
 alone.
+
+Step and tolerance
+------------------
+
+The stop latch flipped numerically at a 20 ns step in the first cut, so every
+bench ran at a 1 ns step and reltol 1e-4. To find the loosest setting that
+keeps the widths, the ``function`` deck at tt (first cut, schematic) was run
+alone with plain ngspice at several settings, against a reference at
+reltol 1e-5 and a 0.5 ns step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol, step
+     - CPU
+     - Code 1, 8, 32 against the reference
+   * - 1e-5, 0.5 ns (reference)
+     - 64 s
+     - 502.428, 63.3168, 16.0243 ns
+   * - 1e-4, 1 ns (the first cut)
+     - 50 s
+     - within 0.001%
+   * - 3e-4, 1 ns
+     - 30 s
+     - within 0.002%
+   * - 3e-4, 2 ns
+     - 26 s
+     - within 0.003%
+   * - 3e-4, 5 ns
+     - 25 s
+     - within 0.004%
+   * - 3e-4, 10 ns
+     - 33 s
+     - within 0.001%
+   * - 1e-3, 1 ns
+     - 28 s
+     - code 32 0.14% short
+   * - 1e-3, 2 ns
+     - 24 s
+     - code 32 9.2% short (the latch flips)
+   * - 1e-3, 5 ns
+     - 23 s
+     - code 32 33% short (the latch flips)
+
+The latch flips only at reltol 1e-3. At 3e-4 every step up to 10 ns keeps
+the widths within 0.004%, and past 5 ns the run gets slower again as more
+steps are rejected. The benches now run at reltol 3e-4 and a 2 ns step.

@@ -88,22 +88,29 @@ line is `SIGNOFF PASS` is signed off. Until every row is met, a whole run ends
 | Command | What it does |
 |---|---|
 | `make demo` | runs the whole generator at typical (trim search, then codes 1, 4 and 16) and leaves `build/demo_pulses.png` |
-| `make test` | builds the sizing tables, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds the sizing tables, runs the tests of the bench measurements, draws the core, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets: `make tables` (gm/ID, gate capacitance and inverter delay
-tables from ngspice, in `build/tables/`), `make review` (block runs for the
-design review, recorded in `doc/review_runs.rst`) and `make timing` (CPU time
-of each bench at typical). CI runs `.ci/run`, which installs the Python
-packages into `build/venv` and calls `make test`.
+tables from ngspice, in `build/tables/`), `make unit` (pytest on the edge,
+width, count and peak scripts of the benches, with signals of known shape in
+`tests/cases/`), `make layout` (the drawn core, `build/layout/core.gds`, from
+`layout/core.py` with the kit's PCells), `make layout_png` (the picture in
+`doc/core_layout.png`), `make review` (block runs for the design review,
+recorded in `doc/review_runs.rst`), `make crossed` (block runs at the
+crossings of the corners, recorded in `doc/crossed_runs.rst`) and
+`make timing` (CPU time of each bench at typical). CI runs `.ci/run`, which
+installs the Python packages into `build/venv` and calls `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: bias, dac, steer, tcap, divider, comparator, pulse_nor, and the levels core and dertic |
+| `spice/` | one block a file: bias, dac, steer, cascodes, tcap, divider, comparator, pulse_nor, and the levels core and dertic |
+| `layout/` | the drawn core: `core.py` (gdstk, with the kit's PCells made one at a time by `pcells.py`) and `picture.py` |
 | `benches/` | ngspice testbenches, one a row, with the shared fixture and control scripts (`search.ctl` runs the trim search as the logic will) |
 | `benches/blocks/` | block benches for the design review |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`dertic.toml` for the generator, `core.toml` for the drawn core), the locked limits and the pending list |
+| `review/` | `crossed.toml`, the crossings of the supply, temperature, process and passive corners, run by `make crossed` and not by CI |
 | `tables/` | the decks and the script that generate the sizing tables |
-| `doc/` | datasheet, design-review table, design failures and plots |
-| `tests/` | planted faults (`tests/faults/`) and test inputs |
+| `doc/` | datasheet, design-review table, design failures, review and crossing runs, and plots |
+| `tests/` | tests of the bench measurements (`test_measure.py`, cases in `tests/cases/`) and planted faults (`tests/faults/`) |
