@@ -433,3 +433,61 @@ A 60 uA tail took the comparator's idle current to 210 uA at tt in
 second stage's replica each carry the whole mirror current. The shunt
 diodes brought it back to 172 uA, still above the 150 uA that the supply
 budget gives the comparator.
+
+Code 1023 too wide at the slow corners
+--------------------------------------
+In the whole run on the extracted core, code 1023 came to 1.64 ns at
+ss_cold and 1.46 ns at ss_hot (limit 1.5 ns; 0.38 to 0.64 ns in the first
+cut), and its first pulse after a wake to 1.81 ns at ss_cold. The drivers of
+bits 6 to 9 had just been halved with their cascodes to bring the
+power-down current from 2.17 to 1.94 uA at ff_hot, which slows the start of
+the ramp at the slow corners, and the node is larger than in the first cut.
+The rows are open. Faster drivers that leak less in power-down (longer
+channels in the full-swing logic, or its own footer) are the next step.
+
+First code-64 pulse short after a wake
+--------------------------------------
+The first code-64 pulse after a wake came out 7.6% (ss_cold) to 13.1%
+(ff_hot) short in the whole run, against 3%. Bit 6 is about 65 LSB, and a
+bit of 6 to 9 that comes on releases channel charge onto vg_hi (case 24 of
+the review of the steering), which the first pulse sees. The row is open.
+
+Bit current not flat over the node sweep
+----------------------------------------
+The project's row asks bits 0, 5 and 9 to hold their current within 0.1%
+while the node sweeps from the supply to VDD/3 less 20 mV. One cascode of
+gain near 45 over a source whose output conductance is 0.25 to 0.5 /V near
+the edge of saturation lets the source's drain move 22 to 50 mV, and every
+attempt so far missed by more than ten times (bit 9 in ``steer_sweep``,
+ss_cold and ff_hot):
+
+#. series switch with the first 1-LSB vc_hi line: 2.50% and 12.1%
+#. vc_hi rebuilt as a self-cascode with a 1.5u/4.3u bottom: 2.01% and 2.39%
+#. bottom 1.5u/6u (sources higher): 2.33% and 2.02%, and 1.5u/3u (lower):
+   1.82% and 3.36%
+#. bits 6 to 9 cascodes and the line's top at L = 1u: 3.31% and 3.11%
+
+The whole run gives 1.31% (ff_cold) to 3.77% (ss_hot). Since every bit runs
+at one density, the shape is common to the codes and the trim takes most of
+it out (codes 1 to 32 come to 2.60% at worst after trim), but the row stays
+open. It needs more gain than one cascode gives, which does not fit the
+0.34 V left at 1.08 V without a gain-boosted cascode.
+
+Comparator delay over the corners on the drawn core
+---------------------------------------------------
+The row ``core_net_delay_c32`` (delay at 32 LSB less a 32nd of the delay at
+1 LSB, at most 95 ps either way, extracted core) was tried with these
+comparators (``core_delay``, tt, ss_cold, ss_hot, ff_hot, ff_cold, in ps):
+
+#. 40 uA tail, 19.5 um lead: 16, -44, -222, -109, 108
+#. 60 uA tail, 20.5 um lead: 127, -22, -92, 60, 176
+#. shunt diodes beside the mirror, 19.5 um lead: 187, 154, 57, 130, 222
+#. shunt diodes, 21.75 um lead: -36, -147, -295, -81, 58
+#. shunt diodes, 20.75 um lead: 66, -10, -133, 17, 133
+
+The lead works through the pair's gm, which falls with heat on a fixed
+tail, so the spread over the corners stays near 170 to 350 ps whatever the
+lead's size. With the timing capacitor grown back for the final node the
+whole run gives 97 ps (tt), 84 ps (ss_cold), -48 ps (ss_hot), -21 ps
+(ff_hot) and 125 ps (ff_cold). A faster second stage, so the lead can
+shrink, or a tail current that rises with temperature is the next step.

@@ -4,8 +4,14 @@ Design-review runs
 These are the block and whole-generator runs that the design review asks for
 and that are not rows of the specification. They are made with ``make
 review`` (``signoff sim`` on each bench, logs in ``build/review/``) and
-``make timing``. Every figure is from the schematic, at the corners named,
-with the design as committed alongside this file. Failures are kept.
+``make timing``. Every figure is from the schematic unless it says
+otherwise, at the corners named. Failures are kept. The sections on the
+trim steps, the line steps, the comparator and the whole generator at
+typical were run on the first cut (the steering as a third device above a
+fixed cascode), and the trim range and first pulses after wake on the first
+cut with the new trim and boost; they have not been run again on the
+cascode steering and the drawn core, whose figures are in the README's
+results table and in ``doc/crossed_runs.rst``.
 
 Trim steps and wake (findings 1, 2, 5 and case 11)
 --------------------------------------------------
@@ -365,8 +371,13 @@ corner against the plan's 4. The whole run took 27 minutes and 202
 CPU-minutes on 8 cores against the plan's 25 minutes. These misses are listed
 in ``signoff/pending`` as ``cpu_budget``.
 
-The table is from before the wake bench fired codes 64 and 1023 after
-power-downs of their own. The new ``wake`` took 194 to 256 s of CPU at the
+The whole ``make signoff`` on the cascode steering and the extracted core
+took 64.5 minutes and 448 CPU-minutes on 8 cores, with the codes bench at
+about 20 CPU-minutes a run (five corners and ten mismatch samples). That is
+far over the plan's 120 CPU-minutes for the whole ``.ci/run``, and stays in
+``signoff/pending`` as ``cpu_budget``. The table above is from the first
+cut, before the wake bench fired codes 64 and 1023 after power-downs of
+their own. The new ``wake`` took 194 to 256 s of CPU at the
 five corners (256 s at tt) on a machine shared with other runs, where the
 earlier bench took 185 s at tt on the same machine. It has not been timed
 alone.

@@ -40,43 +40,54 @@ saturation.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dertic.toml`,
-made by `.ci/run` on a clean clone with the circuits and benches as they are
-committed here. It ran on the schematic: no block is drawn yet, so nothing is
-from an extracted layout. It took 27 minutes on 8 cores while block runs
-shared the machine; an earlier whole run alone on the machine took
-27 minutes and 202 CPU-minutes. The run ended `SIGNOFF OPEN`, with every row
-that still fails listed in `signoff/pending`.
+Every figure below comes from one whole `make signoff` run (both
+configurations, `signoff run` with 8 jobs) on the committed circuits and
+benches, on the development machine. The core is drawn, and every bench that
+includes it ran on its extracted netlist (capacitance only) with the other
+blocks on the schematic; signoff labels such a mixed run "schematic". The
+run took 64.5 minutes and 448 CPU-minutes on 8 cores, and `make tables`,
+`make unit` and `make layout` add about 3 CPU-minutes, so `.ci/run` is far
+over the plan's 120 CPU-minutes (listed as `cpu_budget`). It has not been
+timed on a clean clone this time; a clean clone of the same tree ran the
+installs, tables, tests, layout and the core's configuration (2.8 minutes).
+The generator's run ended with every row that still fails listed in
+`signoff/pending`, so with that list it ends `SIGNOFF OPEN`.
 
 | Row | Limit | Typical (tt) | Worst, at | Status | From |
 |---|---|---|---|---|---|
-| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 2.06% | 2.06%, tt | met | schematic |
-| function_corners: the same at every corner | at most 3% | 2.06% | 2.14%, ss_cold | met | schematic |
-| code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 499.2 ns | 501.0 ns, ss_cold | met on the schematic, extracted core pending | schematic |
-| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 2.66% | 2.91%, ff_hot | met | schematic |
-| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | | 3.93%, sample 2 | pending | schematic |
-| code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 0.64 ns | 0.38 ns, ff_hot | met on the schematic, extracted core pending | schematic |
-| code1023_swing: code-1023 peak | at least 90% | 101.6% | 101.2%, ff_hot | met on the schematic, extracted core pending | schematic |
-| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.018% | 0.037%, ss_hot | met | schematic |
-| wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.10% | 0.25%, ss_cold | met | schematic |
-| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 418.3 uA | 418.3 uA, tt | met | schematic |
-| powerdown_current: power-down at ff_hot | at most 2 uA | | 1.37 uA, ff_hot | met | schematic |
-| jitter (stretch): code-1 jitter, estimate from .noise | at most 500 ps | 413 ps | 523 ps, ff_hot | missed, gates nothing | schematic |
+| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 0.32% | 0.32%, tt | met | extracted core |
+| function_corners: the same at every corner | at most 3% | 0.32% | 1.27%, ss_cold | met | extracted core |
+| code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 501.2 ns | 502.1 ns, ff_cold | met | extracted core |
+| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 1.21% | 2.60%, ss_cold | met, 0.40% margin | extracted core |
+| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | | 1.84%, sample 4 | met, 1.16% margin | extracted core |
+| code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 1.04 ns | 1.64 ns, ss_cold | missed (pending) | extracted core |
+| code1023_swing: code-1023 peak | at least 90% | 101.5% | 101.1%, ff_hot | met | extracted core |
+| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.032% | 0.161%, ss_hot | met | extracted core |
+| wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.31% | 0.47%, ff_cold | met | extracted core |
+| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 648.2 uA | 648.2 uA, tt | missed (pending) | extracted core |
+| powerdown_current: power-down at ff_hot | at most 2 uA | | 1.94 uA, ff_hot | met, 0.06 uA margin | extracted core |
+| jitter (stretch): code-1 jitter, estimate from .noise | at most 500 ps | | 470 ps, ss_hot | met, gates nothing | schematic |
 | calibration_time, calibration_width, calibration_cosim | 8 us, 2.5%, 2.5% | | | pending (logic and model) | |
 | model_agreement, monotonic (stretch) | 1.5%, no reversal | | | pending (model) | |
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | pending (logic) | |
 
-The project's own rows from the design review, in the same run:
+The project's own rows, in the same run:
 
-| Row | Limit | Typical (tt) | Worst, at | Status |
-|---|---|---|---|---|
-| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 248 ns | 317 ns, ss_hot | met |
-| idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.004% | 0.036%, ff_hot | met |
-| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | | | new, not yet in a whole run |
-| wake_code1023: first code-1023 pulse 300 ns after wake, width at half supply | 0.3 to 1.5 ns | | | new, not yet in a whole run |
+| Row | Limit | Worst, at | Status |
+|---|---|---|---|
+| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 279 ns, ss_hot | met |
+| idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.080%, ff_hot | met |
+| output_low_after_pulse: output peak after each pulse up to the next rise of Set | at most 10% | 0.011%, ff_cold | met |
+| steer_flat: bit current over the node sweep, bits 0, 5 and 9 | at most 0.1% | 3.77%, ss_hot (1.31% at best, ff_cold) | missed (pending) |
+| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | 13.1%, ff_hot (7.6% at best, ss_cold) | missed (pending) |
+| wake_code1023: first code-1023 pulse 300 ns after wake | 0.3 to 1.5 ns | 1.81 ns, ss_cold | missed (pending) |
+| core_net_delay_c32 (`signoff/core.toml`): comparator delay at 32 LSB less a 32nd of that at 1 LSB, extracted core | -95 to 95 ps | 125 ps, ff_cold (97 ps at tt) | missed (pending) |
 
-The planted circuit fault (`tests/faults/dac_bit3_units.patch`, bit 3 of the
-DAC with half its units) fails `function_typical` as it should.
+The drawn core (`signoff/core.toml`) passes DRC and LVS, and its planted
+fault (`tests/faults/divider_top_stub.patch`, a divider unit's top stub run
+on into the next unit) fails LVS as it should. The planted circuit fault
+(`tests/faults/dac_bit3_units.patch`, bit 3 of the DAC with half its units)
+fails `function_typical` as it should.
 
 ## Commands
 
