@@ -76,7 +76,8 @@ in ``doc/review_runs.rst``.
        (200 + trim) / (259 - trim), about +26% to -21% of width in steps
        near 0.75%, and a 150-cycle timeout in the search.
      - ``code1`` at the eight crossings in ``review/crossed.toml``, which
-       land between trim 10 and 55. The model sweep and the logic cases
+       land between trim 5 and 55 on the cascode steering and the
+       extracted core (``doc/crossed_runs.rst``). The model sweep and the logic cases
        come with the model and the logic.
    * - 8
      - medium

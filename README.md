@@ -47,11 +47,17 @@ includes it ran on its extracted netlist (capacitance only) with the other
 blocks on the schematic; signoff labels such a mixed run "schematic". The
 run took 64.5 minutes and 448 CPU-minutes on 8 cores, and `make tables`,
 `make unit` and `make layout` add about 3 CPU-minutes, so `.ci/run` is far
-over the plan's 120 CPU-minutes (listed as `cpu_budget`). It has not been
-timed on a clean clone this time; a clean clone of the same tree ran the
-installs, tables, tests, layout and the core's configuration (2.8 minutes).
-The generator's run ended with every row that still fails listed in
-`signoff/pending`, so with that list it ends `SIGNOFF OPEN`.
+over the plan's 120 CPU-minutes (listed as `cpu_budget`). `.ci/run` itself
+was not timed on a clean clone this time. A clean clone of the same tree
+ran the installs, tables, tests, layout and the core's configuration in
+2.3 minutes (2.8 CPU-minutes).
+
+The generator's run ended `SIGNOFF FAIL` only because five rows then on the
+pending list were met (function, mismatch, first code-1 pulse after wake,
+power-down), and those rows are now off it. Every row that still fails is
+listed in `signoff/pending`, so by the same items a run with this list ends
+`SIGNOFF OPEN`; that was not run again. The core's run ended `SIGNOFF FAIL`
+on `core_net_delay_c32`, which is now on the list too.
 
 | Row | Limit | Typical (tt) | Worst, at | Status | From |
 |---|---|---|---|---|---|
