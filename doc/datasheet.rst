@@ -152,5 +152,15 @@ behind the design review are in ``doc/review_runs.rst``.
 .. figure:: pulses.png
 
    Timing node, threshold, Set and output at typical after the trim search,
-   for codes 1, 4 and 16 (``make demo``, schematic, tt). The plot is made by
-   ``doc/plot_pulses.py`` from that run's waveform.
+   for codes 1, 4 and 16 (``make demo``, schematic, tt). The run was made on
+   the first cut, with the steering switches above fixed cascodes and the
+   core not yet drawn, and has not been made again since. The plot is made
+   by ``doc/plot_pulses.py`` from that run's waveform.
+
+.. figure:: core_layout.png
+
+   The drawn core (``make layout_png``, from ``layout/core.py``): the
+   timing, lead and divider decoupling capacitors above the wiring channel,
+   and below it the comparator, the divider row between its dummies, the
+   reset switch and the node and dump cascodes of the ten bits along the
+   node trunk. Its DRC and LVS pass in ``signoff/core.toml``.
