@@ -159,8 +159,6 @@ behind the design review are in ``doc/review_runs.rst``.
 
 .. figure:: core_layout.png
 
-   The drawn core (``make layout_png``, from ``layout/core.py``): the
-   timing, lead and divider decoupling capacitors above the wiring channel,
-   and below it the comparator, the divider row between its dummies, the
-   reset switch and the node and dump cascodes of the ten bits along the
-   node trunk. Its DRC and LVS pass in ``signoff/core.toml``.
+   The drawn core (``make layout_png``, from ``layout/core.py``), with its
+   three MIM plates (timing capacitor, slope lead and divider decoupling)
+   above the device rows. Its DRC and LVS pass in ``signoff/core.toml``.
