@@ -189,7 +189,9 @@ eight more faults held. Each is fixed below or stays open in
      - The comparator's tail had 81 mV across it at ss_cold and ran in
        triode.
      - A local low-density tail bias and a pair in weak inversion.
-     - ``comparator_delay`` prints ``tail_vds_v`` (0.121 V at ss_cold).
+     - ``comparator_delay`` prints ``tail_vds_v``: 0.121 V at ss_cold on
+       the schematic before the final merge, 0.12 V at the ss_cold_bcs
+       crossing (``doc/crossed_runs.rst``).
    * - 19
      - high
      - A 130 ps runt reaching 76% of the supply at every fall of Set.
