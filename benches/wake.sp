@@ -26,12 +26,8 @@ set kept = "$&search_trim"
 
 * code 1
 let code_value = 1
-source benches/setcode.ctl
-alter vpd dc = $&supply
-alter iiref dc = 0
 let run_length = 2u
-source benches/start.ctl
-source benches/wake.ctl
+source benches/sleep.ctl
 let set_max = 1u
 source benches/pulse.ctl
 let width_ns = pulse_width * 1e9
@@ -50,12 +46,8 @@ end
 
 * code 64
 let code_value = 64
-source benches/setcode.ctl
-alter vpd dc = $&supply
-alter iiref dc = 0
 let run_length = 1u
-source benches/start.ctl
-source benches/wake.ctl
+source benches/sleep.ctl
 let set_max = 100n
 source benches/pulse.ctl
 let t_next = set_limit
@@ -71,12 +63,8 @@ end
 
 * code 1023
 let code_value = 1023
-source benches/setcode.ctl
-alter vpd dc = $&supply
-alter iiref dc = 0
 let run_length = 1u
-source benches/start.ctl
-source benches/wake.ctl
+source benches/sleep.ctl
 let set_max = 40n
 source benches/pulse.ctl
 
