@@ -29,7 +29,7 @@ check:
 	@for config in $(RUNS) $(LIMITS); do $(SIGNOFF) validate $$config || exit 1; done
 
 # whole generator at typical, with a plot of its pulses
-demo: venv
+demo: venv extracted
 	$(SIGNOFF) sim signoff/dertic.toml demo --corner tt
 	$(PYTHON) doc/plot_pulses.py build/signoff/dertic.sim.demo/spec/demo/tt/pulses.txt build/demo_pulses.png
 
@@ -52,7 +52,7 @@ REVIEW_TT := codes_held codes_pairs
 REVIEW_HOT := steer_leak
 BENCHES := function code1 codes code1023 repeat wake supply powerdown jitter
 
-review:
+review: extracted
 	@mkdir -p build/review
 	@for bench in $(REVIEW_ALL); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner $(REVIEW_CORNERS) | tee build/review/$$bench.log; done
 	@for bench in $(REVIEW_TT); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner tt | tee build/review/$$bench.log; done
@@ -62,24 +62,29 @@ review:
 # passive corners, recorded in doc/crossed_runs.rst
 CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load function code1
 
-crossed:
+crossed: extracted
 	@mkdir -p build
 	$(SIGNOFF) sim review/crossed.toml $(CROSSED) -j $(CORES) --out build/crossed | tee build/crossed.log
 
 # CPU time of each bench at tt, one at a time
-timing:
+timing: extracted
 	@mkdir -p build/review
 	@for bench in $(BENCHES); do /usr/bin/time -f "$$bench %e s" $(SIGNOFF) sim signoff/dertic.toml $$bench --corner tt --samples 0 2>&1 | tail -n 1; done | tee build/review/timing.log
 
 clean:
 	rm -rf build
 
-# drawn core, needed by every configuration that reads its layout
-.PHONY: layout layout_png
-signoff: layout
+# drawn core, needed by every configuration that reads its layout, and its
+# extracted netlist with the parallel fingers merged
+.PHONY: layout layout_png extracted
+signoff: layout extracted
 
 layout: venv
 	$(PYTHON) layout/core.py
+
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml core --to build/extracted
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 layout_png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py

@@ -1,28 +1,32 @@
-* Dertic codes 1 to 32: trim search, then every code rising and falling,
-* at the shortest Set low time the datasheet allows
+* Dertic codes 1 to 32: trim search, then every code once, short and long
+* codes in turn (1, 32, 2, 31, ...), at the shortest Set low time the
+* datasheet allows
 .include benches/fixture.inc
 
 .control
 save v(avdd) v(pulse)
 let run_length = 20u
-let max_step = 2n
+let max_step = 5n
 source benches/start.ctl
 source benches/wake.ctl
 source benches/search.ctl
 
-let code_setup = 20n
+* The next code is loaded as Set falls, which is inside the datasheet's
+* rule, and saves the simulator one edge a pulse. Bits 0 to 5 act on the code
+* only while Set is high.
 let low_time = 35n
+let code_setup = low_time
 let release_after = 10n
 let set_max = 1u
 let error_pct = 0
 let worst_code = 0
 let missing = 0
 let order = 0
-while order < 64
-  if order < 32
-    let code_value = order + 1
+while order < 32
+  if order - 2 * floor(order / 2) = 0
+    let code_value = order / 2 + 1
   else
-    let code_value = 64 - order
+    let code_value = 32 - floor(order / 2)
   end
   source benches/fire.ctl
   if pulse_width > 0

@@ -4,6 +4,8 @@
 * (a 500 ns ramp) to 10 GHz, referred to the node by the gain at 1 MHz; the bit-0 current noise integrated on the
 * node over the 500 ns ramp; and the kT/C left on the node by the reset
 * switch. Their sum over the code-1 slope gives the rms jitter.
+* ngspice's KLU solver has no .noise, so this deck takes the sparse solver.
+.options sparse
 .include spice/bias.spice
 .include spice/dac.spice
 .include spice/cascodes.spice

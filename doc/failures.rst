@@ -491,3 +491,22 @@ lead's size. With the timing capacitor grown back for the final node the
 whole run gives 97 ps (tt), 84 ps (ss_cold), -48 ps (ss_hot), -21 ps
 (ff_hot) and 125 ps (ff_cold). A faster second stage, so the lead can
 shrink, or a tail current that rises with temperature is the next step.
+
+Comparator clamp fed from the tail
+----------------------------------
+To cut the comparator's idle current we moved the drain of the clamp on
+``first`` from avdd to the tail, so the clamp takes its current out of the
+pair's own 60 uA. The idle comparator fell from 189 to 135 uA (operating
+point at tt, with its bias and the divider) and the delay at the crossing
+did not change. On the drawn core the row ``core_net_delay_c32`` moved with
+it, and a 19.25 um lead gave -103 to 99 ps over the five corners
+(``core_delay``), the narrowest spread so far, and a 1.8u second stage 194 ps
+of spread. The whole generator disagreed. With the mirror idling only 24 mV
+above its level at the crossing (73 mV before), the charge that the lead
+capacitor passes during the ramp changes with the code, and the untrimmed
+ratio error of code 32 (``function``, extracted core) spread from 0.84%
+short at ff_hot to 2.72% long at ss_cold with a 19.25 um lead, and over
+2.1% with any lead from 17.25 to 20.75 um, against 1.27% at worst with the
+clamp on avdd. The clamp stays on avdd. The core bench sees only the delay
+from the crossing, so it cannot show this, and a lead is judged on the whole
+generator's ``function`` at every corner.

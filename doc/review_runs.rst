@@ -427,4 +427,73 @@ reltol 1e-5 and a 0.5 ns step.
 
 The latch flips only at reltol 1e-3. At 3e-4 every step up to 10 ns keeps
 the widths within 0.004%, and past 5 ns the run gets slower again as more
-steps are rejected. The benches now run at reltol 3e-4 and a 2 ns step.
+steps are rejected. The benches ran at reltol 3e-4 and a 2 ns step until the
+core was drawn.
+
+Simulation time on the drawn core
+---------------------------------
+
+With the core drawn, ``function`` at tt took 116 s, and a profile of that
+deck (plain ngspice with ``rusage``, KLU) shows where: 2,845 accepted and 983
+rejected time points in 1.17 us, about three Newton iterations a point, and
+76 of the 83 s of analysis spent loading the PSP devices. Each event (a Set
+edge, the comparator's decision, a boost or trim change) costs 150 to 300
+points at 5 to 10 ps, and a 500 ns ramp between events costs only its
+2 ns steps. So the time goes as the number of devices times the number of
+events. The KLU solver saved 9% (106 against 116 s for the whole bench, the
+widths within 0.002%), and the benches now use it. These settings were
+tried on that deck with KLU (code 1, 8 and 32 widths against the 2 ns,
+reltol 3e-4 run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Widths
+   * - 2 ns, as before
+     - 83 s
+     - reference (501.507, 62.872, 15.722 ns)
+   * - 5 ns step
+     - 80 s
+     - within 0.002%
+   * - 10 ns step
+     - 77 s
+     - within 0.004%
+   * - trtol 15
+     - 80 s
+     - code 32 0.05% short
+   * - trtol 30
+     - 58 s
+     - code 8 1.7% short
+   * - chgtol 1e-15
+     - 58 s
+     - code 32 0.07% short
+   * - chgtol 1e-14
+     - 47 s
+     - code 8 3.0% short
+   * - trap instead of gear
+     - 64 s
+     - code 32 0.03% short
+
+None of the tolerances keeps every width within 0.01% and saves much. Two
+changes do. Magic extracts one device for each finger, so the 126 one-LSB
+cascode fingers of bits 0 to 5 and the 120 fingers of bits 6 to 9 were 246
+of the core's 298 MOS devices. ``make extracted`` merges each group of
+parallel fingers (same gate, bulk, size and nets, drain and source in either
+order) into one device with ``m`` and their diffusion areas shared out
+(``layout/merge_fingers.py``, 55 devices), and the configuration simulates
+that netlist, which sign-off matches against the schematic like Magic's
+own. The kit scales each device's mismatch with its ``m``, so a merged group
+draws as the schematic's multi-finger device does. On a trial comparator the
+merged netlist gave the same widths as Magic's (516.70 and 516.70 ns at code
+1, 15.915 and 15.914 ns at code 32, ``function`` at tt) in 53 s of CPU with
+four other runs on the machine. The benches now also take a 5 ns step, which
+helps the searches' quiet waits.
+
+The codes bench measured each code twice, on the way up and on the way down.
+It now takes each code once, short and long codes in turn (1, 32, 2, 31 and
+so on), so each pulse follows one of very different length, and loads the
+next code as Set falls. At tt it gives 1.22% at code 19 (1.21% at code 19
+before) in 559 s with other runs on the machine, against 1,407 s in the last
+whole run. The code-1 bench (mostly the search) took 164 s against 275 s.
