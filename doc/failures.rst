@@ -510,3 +510,16 @@ short at ff_hot to 2.72% long at ss_cold with a 19.25 um lead, and over
 clamp on avdd. The clamp stays on avdd. The core bench sees only the delay
 from the crossing, so it cannot show this, and a lead is judged on the whole
 generator's ``function`` at every corner.
+
+Codes 1 to 32 long at slow devices with small capacitors
+--------------------------------------------------------
+At ss, 1.08 V and -20 C with bcs passives (a crossing, not a locked corner)
+the search lands at trim 5, and ``codes`` came to 7.16% at code 31 (code 32
+at 6.40%, code 8 at 1.73%), against 2.60% at ss_cold with wcs passives. The
+error grows with the code at about 0.2% a code, so it is a fixed delay of
+about 0.9 ns against 0.25 ns at ss_cold. The comparator's lag is cancelled by
+its MIM lead capacitor, and the two are each near 3 ns at ss_cold, so the
+10% by which the kit's bcs and wcs corners move a MIM capacitor moves the
+net delay by about 0.65 ns at the slow devices. It is not fixed. A
+comparator with less lag, so that it needs less lead, or a lead that
+follows the MOS corner rather than the MIM corner, is the next step.
