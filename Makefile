@@ -50,6 +50,7 @@ pending:
 REVIEW_ALL := bias_trim bias_wake dac_step comparator_delay nor_load
 REVIEW_TT := codes_held codes_pairs
 REVIEW_HOT := steer_leak
+REVIEW_LINE := repeat_hi
 BENCHES := function code1 codes code1023 repeat wake supply powerdown jitter
 
 review: extracted
@@ -57,10 +58,12 @@ review: extracted
 	@for bench in $(REVIEW_ALL); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner $(REVIEW_CORNERS) | tee build/review/$$bench.log; done
 	@for bench in $(REVIEW_TT); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner tt | tee build/review/$$bench.log; done
 	@for bench in $(REVIEW_HOT); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner ff_hot | tee build/review/$$bench.log; done
+	@for bench in $(REVIEW_LINE); do $(SIGNOFF) sim signoff/dertic.toml $$bench --corner tt,ss_cold,ff_hot | tee build/review/$$bench.log; done
 
 # block runs at the crossings of the supply, temperature, process and
-# passive corners, recorded in doc/crossed_runs.rst
-CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load function code1
+# passive corners, with codes 1 to 32 after the search, recorded in
+# doc/crossed_runs.rst
+CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load function code1 codes
 
 crossed: extracted
 	@mkdir -p build
