@@ -491,3 +491,63 @@ lead's size. With the timing capacitor grown back for the final node the
 whole run gives 97 ps (tt), 84 ps (ss_cold), -48 ps (ss_hot), -21 ps
 (ff_hot) and 125 ps (ff_cold). A faster second stage, so the lead can
 shrink, or a tail current that rises with temperature is the next step.
+
+Wide reference diode raised the legs' current
+---------------------------------------------
+To cut the current of the trimmed PMOS reference, the reference diode was
+made several times the legs, so the legs sink a fraction of the 50 uA and a
+larger PMOS ratio restores the feeds. With the diode at four times and the
+reference on 4 of the 16 fingers, bit 0 at trim 32 came out 9% high at tt
+(2.251 against 2.067 uA, ``bias_trim`` deck run on a copy under ``build/``),
+and 12.7% high with the diode at eight times. The wide diode runs at a lower
+density and, at ff_hot, near 0.1 V, where its own drain voltage costs it a
+few percent, so the legs carry more than the unit count gives. The diode is
+now six times the legs with the reference on three fingers rather than
+16/6, which put bit 0 at trim 32 within 0.2% of the old figure at tt.
+
+Boost reference off the trimmed reference
+-----------------------------------------
+Two early forms of the six-fold reference left the boost copy off the line.
+With the boost legs kept at one times and the boost reference cut to the
+same fraction, vp_b fell from the supply on a quarter of the current and the
+boosted trim step took 301 ns at tt (243 ns before). With the boost legs at
+six times but both references widened to 2.25 um fingers, vp_b and vp_t no
+longer ran at one density and the step took 526 ns at tt. Both runs were the
+``bias_trim`` deck on a copy under ``build/``. The boost legs are now six times
+the legs, the boost reference 18 fingers against three, all of one finger
+size.
+
+Boost legs kept charging sref after power-down
+----------------------------------------------
+With six times the boost legs on sref, ``powerdown`` at ff_hot gave 2.22 uA
+(1.94 uA before). In the first microseconds of power-down the legs leak from
+vp_b and vp_t, which are held at the supply, into the now much larger sref
+node, and the window of the bench falls inside that charge-up. Drain
+switches on the legs and on the boost legs, open in power-down, brought it
+to 1.99 uA with 4 and 24 um switches.
+
+Drain-switched boost legs kicked vg_ref
+---------------------------------------
+Tying the boost legs' gates to vg_ref and switching their drains instead
+removed the dip at the start of each boost, but at its end the legs' drains
+fell by 0.55 V and pulled vg_ref 16 mV down through their gate-drain
+capacitance. The boosted trim step took 558 ns at ss_hot (``bias_trim`` deck,
+copy under ``build/``). The gate switch was kept, and the drain switches are
+only for power-down.
+
+Boost copy of vc_lo starved by its switch
+-----------------------------------------
+With the vc_lo line cut to two fingers, the boosted trim step at ss_hot took
+315 to 346 ns. The 4 um switch in the copy's feed dropped enough at 1.08 V to
+hold vc_lo 19 mV under the line's own level through the boost, and the
+two-finger line then took about 300 ns to pull it back. A 16 um switch
+brought the copy within 3 mV of the line.
+
+Boost copy short of charge when its gate closed
+-----------------------------------------------
+On the six-fold boost reference the vg_lo copy was still low when its gate
+to the line closed 15 ns into the boost, so the line fell to 0.286 V at ss_hot
+and did not recover within the boost (341 ns for the step, ``bias_trim`` deck,
+copy under ``build/``). The gate of the boost legs is now six times wider and
+the gate to the line closes later, which gave 207, 217 and 264 ns at tt,
+ss_cold and ss_hot.
