@@ -524,7 +524,11 @@ With six times the boost legs on sref, ``powerdown`` at ff_hot gave 2.22 uA
 vp_b and vp_t, which are held at the supply, into the now much larger sref
 node, and the window of the bench falls inside that charge-up. Drain
 switches on the legs and on the boost legs, open in power-down, brought it
-to 1.99 uA with 4 and 24 um switches.
+to 1.99 uA with 4 and 24 um switches and to 2.00 uA with the 16 and 96 um
+switches that the boost needed. The comparator bias leg, three times wider
+than before, was then the largest path left (0.15 uA from vbp in a DC run at
+ff_hot). With a drain switch on that leg too, ``powerdown`` at ff_hot gave
+1.72 uA.
 
 Drain-switched boost legs kicked vg_ref
 ---------------------------------------

@@ -94,9 +94,9 @@ xpt vp_t vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=3
 * Boost legs, six times the set, so the boost reference runs at the trimmed
 * reference's density on 18 fingers. Their gate node follows vg_ref only
 * while boost is high and sits at avss otherwise, so the boost reference
-* draws nothing between boosts. Closing it dips vg_ref for about 20 ns at the
-* start of each boost, which the boost itself then settles. The gate switch
-* is wide for the six-fold gate.
+* draws nothing between boosts. Closing it dips vg_ref at the start of each
+* boost, which the boost itself then settles. The gate switch is wide for
+* the six-fold gate.
 xkgn vg_ref boost vg_bl avss sg13_lv_nmos w=12u l=0.13u
 xkgp vg_ref boost_b vg_bl avdd sg13_lv_pmos w=12u l=0.13u
 xkpd vg_bl boost_b avss avss sg13_lv_nmos w=0.3u l=2u
@@ -133,10 +133,11 @@ xdb vgb_lo vgb_lo avss avss sg13_lv_nmos w=4u l=4u m=182
 xbgn vg_lo tg vgb_lo avss sg13_lv_nmos w=16u l=0.13u
 xbgp vg_lo tg_b vgb_lo avdd sg13_lv_pmos w=16u l=0.13u
 
-* The gate to the line closes about 35 ns after boost rises, so the copy
-* first charges on its own feed. It opens with boost falling. At 15 ns the
-* copy was still low on the slower six-fold boost reference, and the line
-* took the rest of the boost to recover from the charge it gave up.
+* The gate to the line closes a while after boost rises (the long pull-up
+* below), so the copy first charges on its own feed. It opens with boost
+* falling. The pull-up is 10u long because at 4u the copy was still low on
+* the six-fold boost reference when the gate closed, and the line took the
+* rest of the boost to recover the charge it gave up.
 xdlp bdly boost_b avdd avdd sg13_lv_pmos w=0.2u l=10u
 xdln bdly boost_b avss avss sg13_lv_nmos w=0.5u l=0.13u
 xdlcap avss bdly avss avss sg13_lv_nmos w=2u l=2u
@@ -269,9 +270,9 @@ xcvh vc_hi avss cap_cmim w=80u l=80u
 
 * Comparator bias, near 5 uA at mid-range trim, into a diode of the same
 * 1u/1u as its copy in the comparator. The diode moves with the trim, so it
-* runs from about 4.5 to 5.5 uA over the range. The leg count was set in
-* simulation to keep vbp where the 2u diode held it on 10 uA.
-* drain switch, open in power-down, as on the legs
+* runs from about 4.5 to 6 uA over the range. The leg count was set in
+* simulation to keep vbp at tt where the 2u diode held it on 10 uA. The leg's
+* drain switch opens in power-down, as on the legs.
 xlps vbp pd_b vbpl avss sg13_lv_nmos w=2u l=0.13u
 xlp vbpl vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=119
 xpb vbp vbp avdd avdd sg13_lv_pmos w=1u l=1u
