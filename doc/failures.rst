@@ -555,3 +555,15 @@ and did not recover within the boost (341 ns for the step, ``bias_trim`` deck,
 copy under ``build/``). The gate of the boost legs is now six times wider and
 the gate to the line closes later, which gave 207, 217 and 264 ns at tt,
 ss_cold and ss_hot.
+
+Two-finger vc_lo line moved code 32
+-----------------------------------
+With the vc_lo feed cut from eight fingers to two, ``function`` at tt gave a
+ratio error of 0.59% (code 32 0.59%, code 8 0.40%). The same deck with only
+the feed put back to eight fingers (self-cascode widened with it) gave
+0.36%, so the weaker line costs code 32 about 0.23% at tt. It has less gm to
+take back the cascode gate charge of each Set edge from the 2.5 pF, and the
+bit sources sit low through the short code-32 ramp, as in an earlier entry.
+The row (3%) is met, and ``repeat`` at tt gave a spread of 0.074%, but the
+shift is not fixed. Four fingers would fit only with a further cut elsewhere
+in the block.
