@@ -599,3 +599,25 @@ bit sources sit low through the short code-32 ramp, as in an earlier entry.
 The row (3%) is met, and ``repeat`` at tt gave a spread of 0.074%, but the
 shift is not fixed. Four fingers would fit only with a further cut elsewhere
 in the block.
+
+Comparator power and lag
+------------------------
+Three more changes to the comparator were tried on the whole generator
+(``function``, untrimmed ratio error at tt, ss_cold, ss_hot, ff_hot and
+ff_cold, against 0.32, 1.27, 0.87, 0.67 and 0.54% before):
+
+#. Tail diode fed straight from a 23-unit bias leg, without the local
+   copy and mirror: 0.27, 0.94, 1.00, 1.46 and 0.25%, and 10 uA less at tt
+   and trim 63 (639 against 648 uA in ``supply``). With 20 units (a 51 uA
+   tail) ff_hot came to 2.32%.
+#. The same with the second stage at 1.0u instead of 1.4u: 0.42, 1.53,
+   0.45, 1.02 and 0.37%, about 17 uA less at idle, and code 1023 38 ps
+   wider at ss_cold (``comparator_delay``, schematic).
+#. The clamp on ``first`` at 3u and 8u, so ``first`` idles at 0.40 and
+   0.48 V rather than 0.28 V and has less to swing at the crossing, with
+   the lead cut to 18.8u and 16.7u: code 32 came out long everywhere (up to
+   5.1% and 9.0% at ss_cold). Without the lead the comparator lags 0.8 to
+   1.0 ns at code 32 (``comparator_delay``, schematic), and the shorter swing
+   did not cut that lag as much as the lead was cut.
+
+The first is kept.
