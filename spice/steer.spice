@@ -45,58 +45,70 @@ xo9ip on9 off9 avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * Drivers scaled with the cascode gates from bit 3 up, so every bit
 * changes over at about the same time after set
-xb0 code0 en pd vc_lo gn0 gd0 avdd avss steer_bit s=1
-xb1 code1 en pd vc_lo gn1 gd1 avdd avss steer_bit s=1
-xb2 code2 en pd vc_lo gn2 gd2 avdd avss steer_bit s=1
-xb3 code3 en pd vc_lo gn3 gd3 avdd avss steer_bit s=1
-xb4 code4 en pd vc_lo gn4 gd4 avdd avss steer_bit s=2
-xb5 code5 en pd vc_lo gn5 gd5 avdd avss steer_bit s=4
-xb6 code6 en pd vc_hi gn6 gd6 avdd avss steer_bit s=4
-xb7 code7 en pd vc_hi gn7 gd7 avdd avss steer_bit s=8
-xb8 code8 en pd vc_hi gn8 gd8 avdd avss steer_bit s=16
-xb9 code9 en pd vc_hi gn9 gd9 avdd avss steer_bit s=32
+xb0 code0 en pd vc_lo avdd gn0 gd0 avdd avss steer_bit s=1
+xb1 code1 en pd vc_lo avdd gn1 gd1 avdd avss steer_bit s=1
+xb2 code2 en pd vc_lo avdd gn2 gd2 avdd avss steer_bit s=1
+xb3 code3 en pd vc_lo avdd gn3 gd3 avdd avss steer_bit s=1
+xb4 code4 en pd vc_lo avdd gn4 gd4 avdd avss steer_bit s=2
+xb5 code5 en pd vc_lo avdd gn5 gd5 avdd avss steer_bit s=4
+xb6 code6 en pd vc_hi vc_hi gn6 gd6 vdd_hi avss steer_bit s=4 split=1
+xb7 code7 en pd vc_hi vc_hi gn7 gd7 vdd_hi avss steer_bit s=8 split=1
+xb8 code8 en pd vc_hi vc_hi gn8 gd8 vdd_hi avss steer_bit s=16 split=1
+xb9 code9 en pd vc_hi vc_hi gn9 gd9 vdd_hi avss steer_bit s=32 split=1
+
+* Logic supply of the bits 6 to 9 drivers, cut in power-down. Their inverters
+* leak about 0.4 uA at ff_hot with a full supply across them. The capacitor
+* gives the charge of each Set edge, so the header can stay small.
+xhead vdd_hi pd avdd avdd sg13_lv_pmos w=64u l=0.13u ng=8
+xchead vdd_hi avss cap_cmim w=36u l=36u
 
 * estimated wire load on en along the ten bits
 cwen en avss 15f
 .ends steer
 
-.subckt steer_bit code en off vc gn gd avdd avss s=1
+.subckt steer_bit code en off vc well gn gd avdd avss s=1 split=0
+* With split=1 devices wider than 8 um are drawn as 8 um fingers, because the
+* model gives a single wide finger far less current. A 64 um single finger
+* left gn9 near 0.56 V for 400 ps at ss_cold.
+
 * selection and a copy delayed by two inverters
-xmnp1 nsel code avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
-xmnp2 nsel en avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
-xmnn1 nsel code nm avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u
-xmnn2 nm en avss avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u
-xmi1n sel nsel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u
-xmi1p sel nsel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
-xmi2n nseld sel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u
-xmi2p nseld sel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u
+xmnp1 nsel code avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmnp2 nsel en avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmnn1 nsel code nm avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmnn2 nm en avss avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmi1n sel nsel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u ng={max(1, split*s/32)}
+xmi1p sel nsel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmi2n nseld sel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u ng={max(1, split*s/32)}
+xmi2p nseld sel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
 xmi3n seld nseld avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
-xmi3p seld nseld avdd avdd sg13_lv_pmos w={max(1, s/4)*1u} l=0.13u
+xmi3p seld nseld avdd avdd sg13_lv_pmos w={max(1, s/4)*1u} l=0.13u ng={max(1, split*s/32)}
 xmhn hd sel avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
 xmhm hd off avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
-xmhp1 hdm sel avdd avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u
-xmhp2 hd off hdm avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u
+xmhp1 hdm sel avdd avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u ng={max(1, split*s/16)}
+xmhp2 hd off hdm avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u ng={max(1, split*s/16)}
 
 * Node cascode gate, vc or avss. It rises with nsel and falls only with the
 * delayed copy, after the dump gate is back. The NMOS helper from vc is gated
 * by sel, which is gone before the pull-down engages, so vc never sees a
-* path to avss.
-xmgnp1 gn nsel vc avdd sg13_lv_pmos w={s*2u} l=0.13u
-xmgnp2 gn nseld vc avdd sg13_lv_pmos w={s*2u} l=0.13u
-xmgnh gn sel vc avss sg13_lv_nmos w={s*2u} l=0.13u
-xmgnn1 gn nsel gnm avss sg13_lv_nmos w={s*1u} l=0.13u
-xmgnn2 gnm nseld avss avss sg13_lv_nmos w={s*1u} l=0.13u
+* path to avss. The PMOS pull-ups sit in a well on well, which is vc_hi in
+* bits 6 to 9, so they run without back bias.
+xmgnp1 gn nsel vc well sg13_lv_pmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
+xmgnp2 gn nseld vc well sg13_lv_pmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
+xmgnh gn sel vc avss sg13_lv_nmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
+xmgnn1 gn nsel gnm avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
+xmgnn2 gnm nseld avss avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
 
 * Dump cascode gate, vc while off is low and the bit is not steered to the
 * node. An idle bit of 6 to 9 keeps it at vc too, so its drain sits near vc
-* less a threshold while the bit's own switch is open. It falls only with the delayed copy, so the dump lets go after the
-* node cascode conducts, and it rises first on release. Its helper (hd) is
-* off one inverter before the pull-down engages.
-xmgdp1 gdp off vc avdd sg13_lv_pmos w={s*4u} l=0.13u
-xmgdp2 gd sel gdp avdd sg13_lv_pmos w={s*4u} l=0.13u
-xmgdp3 gd seld gdp avdd sg13_lv_pmos w={s*4u} l=0.13u
-xmgdh gd hd vc avss sg13_lv_nmos w={s*2u} l=0.13u
-xmgdn1 gd off avss avss sg13_lv_nmos w={s*0.5u} l=0.13u
-xmgdn2 gd sel gdm avss sg13_lv_nmos w={s*1u} l=0.13u
-xmgdn3 gdm seld avss avss sg13_lv_nmos w={s*1u} l=0.13u
+* less a threshold while the bit's own switch is open. It falls only with
+* the delayed copy, so the dump lets go after the node cascode conducts,
+* and it rises first on release. Its helper (hd) is off one inverter before
+* the pull-down engages.
+xmgdp1 gdp off vc avdd sg13_lv_pmos w={s*4u} l=0.13u ng={max(1, split*s/2)}
+xmgdp2 gd sel gdp avdd sg13_lv_pmos w={s*4u} l=0.13u ng={max(1, split*s/2)}
+xmgdp3 gd seld gdp avdd sg13_lv_pmos w={s*4u} l=0.13u ng={max(1, split*s/2)}
+xmgdh gd hd vc avss sg13_lv_nmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
+xmgdn1 gd off avss avss sg13_lv_nmos w={s*0.5u} l=0.13u ng={max(1, split*s/16)}
+xmgdn2 gd sel gdm avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
+xmgdn3 gdm seld avss avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
 .ends steer_bit
