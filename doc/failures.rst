@@ -491,3 +491,30 @@ lead's size. With the timing capacitor grown back for the final node the
 whole run gives 97 ps (tt), 84 ps (ss_cold), -48 ps (ss_hot), -21 ps
 (ff_hot) and 125 ps (ff_cold). A faster second stage, so the lead can
 shrink, or a tail current that rises with temperature is the next step.
+
+Bits 6 to 9 drivers starved by single wide fingers
+--------------------------------------------------
+Probes of code 1023 at ss_cold (whole generator on the extracted core, trim
+32, exploration deck) put the start of the ramp 1.03 ns after Set, against
+0.81 ns for the output's rise, so the width was 1.68 ns. gn9 sat near 0.56 V
+from 0.6 to 1.0 ns after Set while gn6 reached vc_hi, and the node only
+started to fall when the dump gate let go, about 0.95 ns after Set. Every
+wide device of the steering drivers was one finger (64 um for the gn9
+pull-ups, 128 um for the gd9 pull-ups), and the model gives a single wide
+finger far less current. The PMOS pull-ups also ran with 0.3 V of back bias
+from avdd. The drivers of bits 6 to 9 are now drawn in 8 um fingers and
+their cascode pull-ups sit in a well on vc_hi, which brought the probe to
+1.27 ns, with the node starting 0.72 ns after Set while the dump gate was
+still up.
+
+Fingered drivers leaked in power-down
+-------------------------------------
+With the fingered drivers the power-down current at ff_hot came to 1.95 uA
+(exploration deck with the steering on a supply of its own, 0.59 uA of it
+in the steering), against the 1.8 uA wanted. The logic of bits 6 to 9 now
+runs from a supply that a PMOS header cuts in power-down, which brought the
+steering to 0.28 uA and ``powerdown`` at ff_hot to 1.64 uA. A first header
+of 16 um with 1 pF let its supply droop 170 mV at each Set edge, and code
+1023 at ss_cold came back to 1.38 ns. The header is now 64 um in eight
+fingers with 2 pF, the droop is 64 mV and ``code1023`` gives 1.28 ns at
+ss_cold and 1.21 ns at ss_hot.
