@@ -518,3 +518,18 @@ of 16 um with 1 pF let its supply droop 170 mV at each Set edge, and code
 1023 at ss_cold came back to 1.38 ns. The header is now 64 um in eight
 fingers with 2 pF, the droop is 64 mV and ``code1023`` gives 1.28 ns at
 ss_cold and 1.21 ns at ss_hot.
+
+Code 64 short in steady state
+-----------------------------
+The first code-64 pulse after a wake misses by 8 to 13%, and probes at
+ss_cold (whole generator on the extracted core, trim 30, exploration deck)
+show that the later pulses are shorter still. With the drivers of the
+previous commit the first pulse came out 7.6% short, as in ``wake``, and the
+pulses 0.6, 1.2 and 1.8 us after it 14.2 to 14.6% short. In a steady run
+code 32 gave 15.87 ns against 15.63 ns and code 64 gave 6.59 ns against
+7.81 ns, while vg_hi held within 0.2 mV through the pulse, so bit 6 runs
+near 75 LSB in the generator and is not kicked at Set. The first pulse is
+longer than the later ones because vg_hi is still 3.8 mV and vc_hi 90 mV
+below their settled levels 300 ns after the wake. The row stays open. It
+needs the weight of bits 6 to 9 brought back to 64 LSB in the generator and
+vg_hi settled within about 1 mV by the first Set.
