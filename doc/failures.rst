@@ -527,9 +527,28 @@ show that the later pulses are shorter still. With the drivers of the
 previous commit the first pulse came out 7.6% short, as in ``wake``, and the
 pulses 0.6, 1.2 and 1.8 us after it 14.2 to 14.6% short. In a steady run
 code 32 gave 15.87 ns against 15.63 ns and code 64 gave 6.59 ns against
-7.81 ns, while vg_hi held within 0.2 mV through the pulse, so bit 6 runs
-near 75 LSB in the generator and is not kicked at Set. The first pulse is
-longer than the later ones because vg_hi is still 3.8 mV and vc_hi 90 mV
-below their settled levels 300 ns after the wake. The row stays open. It
-needs the weight of bits 6 to 9 brought back to 64 LSB in the generator and
-vg_hi settled within about 1 mV by the first Set.
+7.81 ns. vg_hi held within 0.2 mV through the pulse, and a DC run of bias,
+DAC and steering with the node at 0.4 to 0.9 V gives bit 6 as 64.8 LSB at
+ss_cold, so bit 6 is neither kicked at Set nor heavy. The loss is in the
+timing capacitance. The comparator's slope lead (650 fF from the node to
+its mirror diode) drags the mirror from 0.73 V to 0.25 V during a code-64
+ramp, against 0.63 V at code 32, so much of the lead stops loading the
+node above code 32. The row stays open until the lead holds its plate at
+code 64 and above.
+
+The first pulse is 7% longer than the later ones because vg_hi is still
+3.8 mV and vc_hi 90 mV below their settled levels 300 ns after the wake.
+With the lead mended, that settling would leave the first pulse about 7%
+long at ss_cold, so vg_hi must also settle within about 1 mV by the first
+Set.
+
+A bit of 6 to 9 selected with Set low kicks vg_hi
+-------------------------------------------------
+When bit 9 is selected its switch closes and the drain of its source rises
+from avss to its working level, which lifts vg_hi through the sources' gate
+capacitance. Probes of vg_hi after code 512 was loaded with Set low (trim
+32, exploration deck) gave a peak of 34 mV (ss_cold), 39 mV (tt) and 46 mV
+(ff_hot), decaying with a time constant near 70 to 90 ns. 300 ns after the
+selection vg_hi was still 0.28 mV, 0.54 mV and 1.17 mV high, and 500 ns
+after it 0.03, 0.04 and 0.12 mV. Until the kick is taken off vg_hi, bits 6
+to 9 need a setup time of 500 ns before Set.
