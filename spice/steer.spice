@@ -57,7 +57,7 @@ xb8 code8 en pd vc_hi vc_hi gn8 gd8 vdd_hi avss steer_bit s=16 split=1
 xb9 code9 en pd vc_hi vc_hi gn9 gd9 vdd_hi avss steer_bit s=32 split=1
 
 * Logic supply of the bits 6 to 9 drivers, cut in power-down. Their inverters
-* leak about 0.4 uA at ff_hot with a full supply across them. The capacitor
+* leak about 0.3 uA more at ff_hot with the full supply across them. The capacitor
 * gives the charge of each Set edge, so the header can stay small.
 xhead vdd_hi pd avdd avdd sg13_lv_pmos w=64u l=0.13u ng=8
 xchead vdd_hi avss cap_cmim w=36u l=36u
@@ -90,8 +90,8 @@ xmhp2 hd off hdm avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u ng={max(1, split*s
 * Node cascode gate, vc or avss. It rises with nsel and falls only with the
 * delayed copy, after the dump gate is back. The NMOS helper from vc is gated
 * by sel, which is gone before the pull-down engages, so vc never sees a
-* path to avss. The PMOS pull-ups sit in a well on well, which is vc_hi in
-* bits 6 to 9, so they run without back bias.
+* path to avss. The PMOS pull-ups have a well of their own on the port well
+* (vc_hi in bits 6 to 9), so they run without back bias.
 xmgnp1 gn nsel vc well sg13_lv_pmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
 xmgnp2 gn nseld vc well sg13_lv_pmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
 xmgnh gn sel vc avss sg13_lv_nmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
