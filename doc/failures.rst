@@ -621,3 +621,64 @@ ff_cold, against 0.32, 1.27, 0.87, 0.67 and 0.54% before):
    did not cut that lag as much as the lead was cut.
 
 The first is kept.
+
+Bits 6 to 9 drivers starved by single wide fingers
+--------------------------------------------------
+Probes of code 1023 at ss_cold (whole generator on the extracted core, trim
+32, exploration deck) put the start of the ramp 1.03 ns after Set, against
+0.81 ns for the output's rise, so the width was 1.68 ns. gn9 sat near 0.56 V
+from 0.6 to 1.0 ns after Set while gn6 reached vc_hi, and the node only
+started to fall when the dump gate let go, about 0.95 ns after Set. Every
+wide device of the steering drivers was one finger (64 um for the gn9
+pull-ups, 128 um for the gd9 pull-ups), and the model gives a single wide
+finger far less current. The PMOS pull-ups also ran with 0.3 V of back bias
+from avdd. The drivers of bits 6 to 9 are now drawn in 8 um fingers and
+their cascode pull-ups sit in a well on vc_hi, which brought the probe to
+1.27 ns, with the node starting 0.72 ns after Set while the dump gate was
+still up.
+
+Fingered drivers leaked in power-down
+-------------------------------------
+With the fingered drivers the power-down current at ff_hot came to 1.95 uA
+(exploration deck with the steering on a supply of its own, 0.59 uA of it
+in the steering), against the 1.8 uA wanted. The logic of bits 6 to 9 now
+runs from a supply that a PMOS header cuts in power-down, which brought the
+steering to 0.28 uA and ``powerdown`` at ff_hot to 1.64 uA. A first header
+of 16 um with 1 pF let its supply droop 170 mV at each Set edge, and code
+1023 at ss_cold came back to 1.38 ns. The header is now 64 um in eight
+fingers with 2 pF, the droop is 64 mV and ``code1023`` gives 1.28 ns at
+ss_cold and 1.21 ns at ss_hot.
+
+Code 64 short in steady state
+-----------------------------
+The first code-64 pulse after a wake misses by 8 to 13%, and probes at
+ss_cold (whole generator on the extracted core, trim 30, exploration deck)
+show that the later pulses are shorter still. With the drivers of the
+previous commit the first pulse came out 7.6% short, as in ``wake``, and the
+pulses 0.6, 1.2 and 1.8 us after it 14.2 to 14.6% short. In a steady run
+code 32 gave 15.87 ns against 15.63 ns and code 64 gave 6.59 ns against
+7.81 ns. vg_hi held within 0.2 mV through the pulse, and a DC run of bias,
+DAC and steering with the node at 0.4 to 0.9 V gives bit 6 as 64.8 LSB at
+ss_cold, so bit 6 is neither kicked at Set nor heavy. The loss is in the
+timing capacitance. The comparator's slope lead (650 fF from the node to
+its mirror diode) drags the mirror from 0.73 V to 0.25 V during a code-64
+ramp, against 0.63 V at code 32, so much of the lead stops loading the
+node above code 32. The row stays open until the lead holds its plate at
+code 64 and above.
+
+The first pulse is 7% longer than the later ones because vg_hi is still
+3.8 mV and vc_hi 90 mV below their settled levels 300 ns after the wake.
+With the lead mended, that settling would leave the first pulse about 7%
+long at ss_cold, so vg_hi must also settle within about 1 mV by the first
+Set.
+
+A bit of 6 to 9 selected with Set low kicks vg_hi
+-------------------------------------------------
+When bit 9 is selected its switch closes and the drain of its source rises
+from avss to its working level, which lifts vg_hi through the sources' gate
+capacitance. Probes of vg_hi after code 512 was loaded with Set low (trim
+32, exploration deck) gave a peak of 34 mV (ss_cold), 39 mV (tt) and 46 mV
+(ff_hot), decaying with a time constant near 70 to 90 ns. 300 ns after the
+selection vg_hi was still 0.28 mV, 0.54 mV and 1.17 mV high, and 500 ns
+after it 0.03, 0.04 and 0.12 mV. Until the kick is taken off vg_hi, bits 6
+to 9 need a setup time of 500 ns before Set.
