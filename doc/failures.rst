@@ -682,3 +682,14 @@ capacitance. Probes of vg_hi after code 512 was loaded with Set low (trim
 selection vg_hi was still 0.28 mV, 0.54 mV and 1.17 mV high, and 500 ns
 after it 0.03, 0.04 and 0.12 mV. Until the kick is taken off vg_hi, bits 6
 to 9 need a setup time of 500 ns before Set.
+
+Two-finger vc_lo line and codes 1 to 32 at ss_cold
+--------------------------------------------------
+With the bias block's power cut merged (the vc_lo feed at two fingers) and
+the comparator fed straight from a bias leg, ``codes`` at ss_cold came to
+4.26% at code 22 (trim 35), and 4.91% with the comparator's own bias chain
+kept, against 2.60% before. With the eight-finger line of before and the
+direct feed it came to 2.19% at code 23. The codes that select several bits
+draw the most cascode gate charge from vc_lo at Set, which the ``function``
+bench (codes 8 and 32) does not show: there the two-finger line gave 1.62% at
+ss_cold. The eight-finger line is back, at about 24 uA more.

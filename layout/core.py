@@ -326,8 +326,7 @@ def comparator(row):
     devices = mos_devices("comparator")
     take = lambda *names: [devices.pop(name) for name in names]
 
-    row.add("avdd", take("xmcopy", "xmtaildiode", "xmtail"))
-    row.add(None, take("xmndiode", "xmnmirror", "xmpd3"))
+    row.add("avdd", take("xmtaildiode", "xmtail"))
 
     # pair common-centroid, dummies at both ends tied to the tail
     first = split(devices.pop("xmin1"), 2)

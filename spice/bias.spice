@@ -164,27 +164,26 @@ xbpd vgb_lo boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 * Cascode line, bits 0 to 5: self-cascode, top at four times the steering
 * cascodes' density, bottom in triode. That holds the bit sources near 0.19 V
 * at ss_cold, where a node at 0.34 V still leaves source and cascode
-* saturated, and near 0.27 V at tt. Two 4.8 uA fingers, with the decoupling
-* carrying the cascode gate charge of each Set edge. The narrow top and long
-* bottom were set in simulation to hold the bit sources within 2 mV of the
-* eight-finger line from ss_cold to ff_hot.
-xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=2
-xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=0.4u l=0.6u
-xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=1u l=3u
+* saturated, and near 0.27 V at tt. Eight fingers of about 5 uA, so the line
+* takes back within a few ns the cascode gate charge of each Set edge. With
+* two, codes 1 to 32 at ss_cold came to 4.3% against 2.2%.
+xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=8
+xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=1.2u l=0.5u
+xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=3u l=2u
 
 * vc_lo decoupling, 2.5 pF. It also feeds the node cascode gates of the
 * selected bits at each Set edge.
 xcvl vc_lo avss cap_cmim w=41u l=41u
 
-* Boost copy of the vc_lo self-cascode at 16 times the current, so it also
+* Boost copy of the vc_lo self-cascode at 4 times the current, so it also
 * charges the decoupling inside the boost. At wake the bit sources jump and
 * drag vc_lo through the cascode gates, and the copy pulls the line back
 * while the boost lasts.
 xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=32
 * wide, so its drop leaves the copy's feed its full current at 1.08 V
 xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=16u l=0.13u
-xvbt vcb vcb zc_b avss sg13_lv_nmos w=0.4u l=0.6u m=16
-xvbb zc_b vcb avss avss sg13_lv_nmos w=1u l=3u m=16
+xvbt vcb vcb zc_b avss sg13_lv_nmos w=0.3u l=0.5u m=16
+xvbb zc_b vcb avss avss sg13_lv_nmos w=3u l=2u m=4
 xcbn vc_lo tg vcb avss sg13_lv_nmos w=4u l=0.13u
 xcbp vc_lo tg_b vcb avdd sg13_lv_pmos w=4u l=0.13u
 xcbpd vcb boost_b avss avss sg13_lv_nmos w=0.3u l=1u
@@ -268,14 +267,11 @@ xops ots boost_b avdd avdd sg13_lv_pmos w=20u l=0.25u
 * vc_hi decoupling: bit 9 draws about 1 pC when its cascode gate is switched on
 xcvh vc_hi avss cap_cmim w=80u l=80u
 
-* Comparator bias, near 5 uA at mid-range trim, into a diode of the same
-* 1u/1u as its copy in the comparator. The diode moves with the trim, so it
-* runs from about 4.5 to 6 uA over the range. The leg count was set in
-* simulation to keep vbp at tt where the 2u diode held it on 10 uA. The leg's
-* drain switch opens in power-down, as on the legs.
+* Comparator bias, about 5 uA at mid-range trim, sunk straight from the
+* comparator's tail diode. It moves with the trim, from about 4.5 to 6 uA over
+* the range. The leg's drain switch opens in power-down, as on the legs.
 xlps vbp pd_b vbpl avss sg13_lv_nmos w=2u l=0.13u
-xlp vbpl vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=119
-xpb vbp vbp avdd avdd sg13_lv_pmos w=1u l=1u
+xlp vbpl vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=123
 
 * power-down clamps
 xpd1 iref pd avss avss sg13_lv_nmos w=1u l=0.13u
