@@ -9,7 +9,8 @@ source benches/start.ctl
 source benches/wake.ctl
 source benches/search.ctl
 
-let code_setup = 20n
+* a change of bits 6 to 9 needs 500 ns before Set (datasheet)
+let code_setup = 500n
 let low_time = 40n
 let release_after = 40n
 let set_max = 100n

@@ -17,8 +17,9 @@ vsetin set_in 0 pwl(0 0 300n 0 300.1n {vdd} 1500n {vdd} 1500.1n 0
 xbpd pd pd_in dvdd 0 sg13g2_buf_2
 xbset set set_in dvdd 0 sg13g2_buf_2
 
-* comparator bias: the bias block's leg at mid-range trim, into the tail diode
-ibias vbp 0 5.1u
+* comparator bias: the bias block's 10 uA diode
+ibias vbp 0 10u
+xmdiode vbp vbp avdd avdd sg13_lv_pmos w=2u l=1u
 
 * Bit 0 (1.84 uA) feeds the node until 1550 ns and bit 5 (32 LSB) after it.
 * Each bit's other cascode takes it to the dump meanwhile, so the sources

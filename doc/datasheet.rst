@@ -10,8 +10,9 @@ across a code-1 pulse finds it on chip.
 
 This page describes the analog macro. The core (timing capacitor, reset
 switch, steering cascodes, comparator and divider) is drawn, and every
-bench that includes it runs on its extracted netlist (capacitance only).
-The rest is simulated on the schematic. Every figure names the run that
+bench that includes it runs on its extracted netlist (capacitance only,
+with each group of Magic's parallel fingers merged into one device). The
+rest is simulated on the schematic. Every figure names the run that
 made it. The trim search logic and the Python model are still to come, and
 the rows that depend on them are listed in ``signoff/pending``.
 
@@ -49,6 +50,9 @@ power-down. Bits 6 to 9 are switched off below their cascodes by a series
 switch when unselected, on a gate line of their own, so switching them does
 not disturb the precise bits. An idle bit of 6 to 9 keeps its dump cascode
 on, so its source wire floats up and its node cascode is cut off hard. The
+drivers of bits 6 to 9 are built from 8 um fingers, their pull-ups sit in a
+well on vc_hi, and their logic runs from a supply header that opens in
+power-down, which keeps the power-down current low without slowing code 1023. The
 comparator couples the node into its mirror through the lead capacitor,
 which makes it decide a fixed time ahead of the crossing on any steady
 ramp. Five inverters on the set path of the output NOR delay the rising
@@ -142,6 +146,14 @@ set_in rises, because set_in is not locked to the clock and the code
 register sees it through a synchroniser. ready must reach the Set gate
 through a latch that is transparent only while set_in is low, so a set_in
 held high while calibration ends gives no pulse until its next rising edge.
+
+A third rule comes from the steering. Selecting a bit of 6 to 9 closes its
+series switch, and the drain of its source falls and kicks vg_hi through
+the source's gate capacitance: by 34 to 46 mV from ss_cold to ff_hot when
+bit 9 is selected, 0.3 to 1.2 mV after 300 ns and under 0.12 mV after
+500 ns (probes of vg_hi with Set low, extracted core). A change of bits 6 to
+9 must therefore come at least 500 ns before the next rise of Set. Bits 0 to
+5 may change at any time while Set is low.
 
 Results
 -------

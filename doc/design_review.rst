@@ -242,8 +242,11 @@ held.
      - Partly. The line is now a self-cascode on a 4-LSB feed, the bits 6
        to 9 cascodes were halved and their drivers with them. A feed that
        covers code 1023 at 10 MHz (about 26 uA) does not fit the supply
-       budget yet. Open.
-     - To come: a repeat case at codes 64 and 1023 (``signoff/pending``).
+       budget. Open: ``repeat_hi`` at tt (ten code-64 pulses, then ten
+       code-1023 pulses at 10 MHz, trim 32, extracted core) takes vc_hi
+       from 781 to 405 mV, with code 64 spreading 3.3% and code 1023
+       418 ps (1.19 ns on average).
+     - ``repeat_hi`` (``make review``, not a row).
    * - 23
      - high
      - At ff_hot the NMOS helpers of the idle drivers leaked 1.66 uA of the
@@ -259,10 +262,12 @@ held.
      - A bit of 6 to 9 selected 20 ns before Set kicks vg_hi as its source
        leaves triode: bit 9 carried 25.5% too much current on its first
        pulse at tt, and bit 6 2.1%.
-     - None yet. A change of bits 6 to 9 needs about five vg_hi time
-       constants before Set, a rule for the logic and the datasheet, or a
-       buffered vg_hi.
-     - To come with the logic (``signoff/pending``).
+     - A datasheet rule: a change of bits 6 to 9 comes at least 500 ns
+       before the next rise of Set. Probes of vg_hi with bit 9 selected
+       and Set low put the kick at 34 to 46 mV, 0.3 to 1.2 mV after 300 ns
+       and under 0.12 mV after 500 ns (ss_cold, tt, ff_hot).
+     - ``code1023`` loads its code 500 ns before Set. The logic-bench case
+       comes with the logic (``signoff/pending``).
    * - 25
      - medium
      - Bit 0's single 0.3u/0.5u cascode finger has 10 mV of VT sigma, which

@@ -620,7 +620,13 @@ ff_cold, against 0.32, 1.27, 0.87, 0.67 and 0.54% before):
    1.0 ns at code 32 (``comparator_delay``, schematic), and the shorter swing
    did not cut that lag as much as the lead was cut.
 
-The first is kept.
+The first gave 2.19% for ``codes`` at ss_cold (below), but every bench with
+a trim search failed at ff_cold: at the change from trim 28 to 26, and at
+the wake after a power-down, ngspice stopped with its time step too small
+at node iref (with and without KLU, and with itl4 at 60, gmin at 1e-12 or
+abstol at 1e-11). With the comparator's own bias chain and the same bias
+block the same search ran through (trim 25, 500.6 ns). The cause is not
+found, and the comparator keeps its chain.
 
 Bits 6 to 9 drivers starved by single wide fingers
 --------------------------------------------------
@@ -692,4 +698,6 @@ kept, against 2.60% before. With the eight-finger line of before and the
 direct feed it came to 2.19% at code 23. The codes that select several bits
 draw the most cascode gate charge from vc_lo at Set, which the ``function``
 bench (codes 8 and 32) does not show: there the two-finger line gave 1.62% at
-ss_cold. The eight-finger line is back, at about 24 uA more.
+ss_cold. The eight-finger line is back, at about 24 uA more. With the
+comparator's own bias chain (above) ``codes`` at ss_cold came to 2.85% at
+code 23.

@@ -326,7 +326,8 @@ def comparator(row):
     devices = mos_devices("comparator")
     take = lambda *names: [devices.pop(name) for name in names]
 
-    row.add("avdd", take("xmtaildiode", "xmtail"))
+    row.add("avdd", take("xmcopy", "xmtaildiode", "xmtail"))
+    row.add(None, take("xmndiode", "xmnmirror", "xmpd3"))
 
     # pair common-centroid, dummies at both ends tied to the tail
     first = split(devices.pop("xmin1"), 2)

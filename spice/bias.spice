@@ -267,11 +267,14 @@ xops ots boost_b avdd avdd sg13_lv_pmos w=20u l=0.25u
 * vc_hi decoupling: bit 9 draws about 1 pC when its cascode gate is switched on
 xcvh vc_hi avss cap_cmim w=80u l=80u
 
-* Comparator bias, about 5 uA at mid-range trim, sunk straight from the
-* comparator's tail diode. It moves with the trim, from about 4.5 to 6 uA over
-* the range. The leg's drain switch opens in power-down, as on the legs.
+* Comparator bias, near 5 uA at mid-range trim, into a diode of the same
+* 1u/1u as its copy in the comparator. The diode moves with the trim, so it
+* runs from about 4.5 to 6 uA over the range. The leg count was set in
+* simulation to keep vbp at tt where the 2u diode held it on 10 uA. The leg's
+* drain switch opens in power-down, as on the legs.
 xlps vbp pd_b vbpl avss sg13_lv_nmos w=2u l=0.13u
-xlp vbpl vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=123
+xlp vbpl vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=119
+xpb vbp vbp avdd avdd sg13_lv_pmos w=1u l=1u
 
 * power-down clamps
 xpd1 iref pd avss avss sg13_lv_nmos w=1u l=0.13u

@@ -1,14 +1,18 @@
 * Dertic threshold comparator with stop latch
 
 .subckt comparator node vth vbp set pd stop avdd avss
-* Tail bias: the bias block sinks about 5 uA from this wide diode on vbp,
-* so the tail runs at a low density and stays saturated with the inputs at
-* 0.36 V at 1.08 V and -20 C.
-xmtaildiode vbp vbp avdd avdd sg13_lv_pmos w=4u l=1u
+* Local tail bias: a copy of the 10 uA bias diode feeds an NMOS mirror that
+* draws 5 uA from a wide PMOS diode. The tail then runs at a low density and
+* stays saturated with the inputs at 0.36 V at 1.08 V and -20 C, where a
+* tail on vbp itself needs 0.25 V and would sit in triode.
+xmcopy nbias vbp avdd avdd sg13_lv_pmos w=1u l=1u
+xmndiode nbias nbias avss avss sg13_lv_nmos w=1u l=1u
+xmnmirror pbias nbias avss avss sg13_lv_nmos w=1u l=1u
+xmtaildiode pbias pbias avdd avdd sg13_lv_pmos w=4u l=1u
 
-* tail, 12x the diode, 60 uA. Keep fingers at 10 um or less, because
+* tail, 12x the local diode, 60 uA. Keep fingers at 10 um or less, because
 * the model gives a single 48 um finger a tenth of its current.
-xmtail tail vbp avdd avdd sg13_lv_pmos w=48u l=1u ng=12
+xmtail tail pbias avdd avdd sg13_lv_pmos w=48u l=1u ng=12
 
 * input pair in weak inversion, 3.75 uA/um at balance, so its gate-source
 * voltage leaves the tail its headroom
@@ -60,6 +64,7 @@ xmbuf2p decide sense_b avdd avdd sg13_lv_pmos w=2u l=0.13u
 * leaks it to avdd, and a pull-down there would fight that leakage.
 xmpd1 mirror pd avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmpd2 first pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmpd3 nbias pd avss avss sg13_lv_nmos w=0.5u l=0.13u
 
 * set inverter, fan-out about 5
 xmsetn set_b set avss avss sg13_lv_nmos w=0.5u l=0.13u

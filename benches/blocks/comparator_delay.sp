@@ -34,9 +34,9 @@ xbsw set_switch set_in dvdd 0 sg13g2_buf_2
 xinvsw set_dump set_switch dvdd 0 sg13g2_inv_1
 xbfill fill_b fill_in dvdd 0 sg13g2_buf_2
 
-* comparator bias: the bias block's leg at mid-range trim into the tail
-* diode, pulled to avdd in power-down
-ibias vbp 0 pwl(0 0 300n 0 310n 5.1u)
+* comparator bias: the bias block's 10 uA diode, pulled to avdd in power-down
+ibias vbp 0 pwl(0 0 300n 0 310n 10u)
+xmdiode vbp vbp avdd avdd sg13_lv_pmos w=2u l=1u
 xmbiasoff vbp pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * blocks under test
