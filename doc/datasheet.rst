@@ -52,8 +52,8 @@ not disturb the precise bits. An idle bit of 6 to 9 keeps its dump cascode
 on, so its source wire floats up and its node cascode is cut off hard. The
 drivers of bits 6 to 9 are built from 8 um fingers, their pull-ups sit in a
 well on vc_hi, and their logic runs from a supply header that opens in
-power-down, which keeps the power-down current low without slowing code 1023. The
-comparator couples the node into its mirror through the lead capacitor,
+power-down, which keeps the power-down current low without slowing code
+1023. The comparator couples the node into its mirror through the lead capacitor,
 which makes it decide a fixed time ahead of the crossing on any steady
 ramp. Five inverters on the set path of the output NOR delay the rising
 edge of the pulse by the start-up time of the steering, so the remaining
@@ -133,9 +133,8 @@ Ports
    * - trim[5:0]
      - in
      - DAC unit current. Each bit moves its units from the reference diode
-       to the legs, so the legs carry
-       50 uA x (200 + trim) / (6 x (259 - trim)), about +26% to -21% of
-       width from mid-range in steps near 0.75%
+       to the legs, so the legs carry 50 uA x (200 + trim) / (259 - trim),
+       about +26% to -21% of width from mid-range in steps near 0.75%
    * - pulse
      - out
      - output pulse into the 200 fF switch gate

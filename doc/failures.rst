@@ -701,3 +701,17 @@ bench (codes 8 and 32) does not show: there the two-finger line gave 1.62% at
 ss_cold. The eight-finger line is back, at about 24 uA more. With the
 comparator's own bias chain (above) ``codes`` at ss_cold came to 2.85% at
 code 23.
+
+Time step failures at iref with the six-fold reference
+------------------------------------------------------
+With the six-fold reference diode, the drain switches on the legs and the
+six-fold boost legs merged, the whole sign-off run voided seven runs:
+ngspice stopped with its time step too small at node iref at ss_hot
+(``function`` at 1.06 us, at the rise of Set for code 32, and ``code1`` and
+``codes`` at the trim change from 32 to 48) and at ff_cold (``codes`` during
+the search), and ``repeat_hi`` stopped the same way at tt and ss_cold. The
+failing events are ordinary ones (a Set edge, a trim change, a wake), so the
+fault is in how the wide reference settles, and it was not found in the time
+left. The bias block went back to the committed one (the trimmed reference
+on the 50 uA scale and the eight-finger vc_lo line), which ran every bench
+at every corner, and the power cut stays to be redone.

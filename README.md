@@ -111,7 +111,10 @@ Other targets: `make tables` (gm/ID, gate capacitance and inverter delay
 tables from ngspice, in `build/tables/`), `make unit` (pytest on the edge,
 width, count and peak scripts of the benches, with signals of known shape in
 `tests/cases/`), `make layout` (the drawn core, `build/layout/core.gds`, from
-`layout/core.py` with the kit's PCells), `make layout_png` (the picture in
+`layout/core.py` with the kit's PCells), `make extracted` (Magic's netlist of
+the core through `signoff extract`, and the same with each group of parallel
+fingers merged into one device, which the configurations simulate),
+`make layout_png` (the picture in
 `doc/core_layout.png`), `make review` (block runs for the design review,
 recorded in `doc/review_runs.rst`), `make crossed` (block runs at the
 crossings of the corners, recorded in `doc/crossed_runs.rst`) and
@@ -123,11 +126,11 @@ installs the Python packages into `build/venv` and calls `make test`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: bias, dac, steer, cascodes, tcap, divider, comparator, pulse_nor, and the levels core and dertic |
-| `layout/` | the drawn core: `core.py` (gdstk, with the kit's PCells made one at a time by `pcells.py`) and `picture.py` |
+| `layout/` | the drawn core: `core.py` (gdstk, with the kit's PCells made one at a time by `pcells.py`), `merge_fingers.py` (merges the extracted fingers) and `picture.py` |
 | `benches/` | ngspice testbenches, one a row, with the shared fixture and control scripts (`search.ctl` runs the trim search as the logic will) |
 | `benches/blocks/` | block benches for the design review |
 | `signoff/` | the sign-off configurations (`dertic.toml` for the generator, `core.toml` for the drawn core), the locked limits and the pending list |
 | `review/` | `crossed.toml`, the crossings of the supply, temperature, process and passive corners, run by `make crossed` and not by CI |
 | `tables/` | the decks and the script that generate the sizing tables |
 | `doc/` | datasheet, design-review table, design failures, review and crossing runs, and plots |
-| `tests/` | tests of the bench measurements (`test_measure.py`, cases in `tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | tests of the bench measurements (`test_measure.py`) and of the finger merge (`test_merge_fingers.py`), their cases in `tests/cases/`, and planted faults (`tests/faults/`) |
