@@ -5,7 +5,7 @@
 .control
 save v(avdd) v(pulse)
 let run_length = 60u
-let max_step = 5n
+let max_step = 2n
 source benches/start.ctl
 source benches/wake.ctl
 source benches/search.ctl

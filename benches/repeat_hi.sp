@@ -5,7 +5,7 @@
 .control
 save v(avdd) v(pulse) v(xdut.vc_hi)
 let run_length = 3u
-let max_step = 5n
+let max_step = 2n
 source benches/start.ctl
 let trim_value = 32
 source benches/settrim.ctl

@@ -4,7 +4,7 @@
 .control
 save v(avdd) v(pulse) v(iref) vavdd#branch
 let run_length = 2.5u
-let max_step = 5n
+let max_step = 2n
 source benches/start.ctl
 let trim_value = 63
 source benches/settrim.ctl

@@ -488,8 +488,12 @@ own. The kit scales each device's mismatch with its ``m``, so a merged group
 draws as the schematic's multi-finger device does. On a trial comparator the
 merged netlist gave the same widths as Magic's (516.70 and 516.70 ns at code
 1, 15.915 and 15.914 ns at code 32, ``function`` at tt) in 53 s of CPU with
-four other runs on the machine. The benches now also take a 5 ns step, which
-helps the searches' quiet waits.
+four other runs on the machine. A 5 ns step was tried as well. It kept the
+widths of ``function`` at tt, but in whole runs the trim searches then
+stopped at some corners with the time step too small just after a trim
+change or a Set edge (``code1`` at ss_hot at 1.36 us, for one). The same
+deck at 2 ns ran through, with and without KLU and on Magic's netlist too,
+so the benches stay at 2 ns.
 
 The codes bench measured each code twice, on the way up and on the way down.
 It now takes each code once, short and long codes in turn (1, 32, 2, 31 and
