@@ -97,9 +97,19 @@ Every crossing lands inside trim 4 to 59, ss_cold_bcs with one step to
 spare (trim 5) and ff_hot_wcs with four (trim 55). One figure fails: at
 ss_cold_bcs the untrimmed ratio error is 4.46%, code 32 running 4.5% long
 against code 1. That crossing gives the slowest comparator of all (below),
-and at trim 32 its node is small and its ramp fast. The codes after the
-search were not run at the crossings. The case is listed in
+and at trim 32 its node is small and its ramp fast. The case is listed in
 ``signoff/pending`` as ``crossed_ss_cold_bcs``.
+
+Later, ``codes`` (the trim search, then codes 1 to 32) was run once at
+ss_cold_bcs with ``signoff sim review/crossed.toml codes``, on the circuits
+of the table above but with the core's fingers merged and a 5 ns step. The
+search landed at trim 5 and codes 1 to 32 came to 7.16% at code 31, against
+3%. The error grows with the code by about 0.2% a code (code 2 at 0.75%,
+code 8 at 1.73%, code 32 at 6.40%), so it is a fixed delay of about 0.9 ns,
+where the same bench at ss_cold with wcs passives gives about 0.25 ns
+(2.66% at code 23). The analysis is in ``doc/failures.rst``. The circuits
+have changed since (the bits 6 to 9 drivers), and none of the crossings
+was run again on them.
 
 Blocks
 ------

@@ -242,10 +242,12 @@ held.
      - Partly. The line is now a self-cascode on a 4-LSB feed, the bits 6
        to 9 cascodes were halved and their drivers with them. A feed that
        covers code 1023 at 10 MHz (about 26 uA) does not fit the supply
-       budget. Open: ``repeat_hi`` at tt (ten code-64 pulses, then ten
+       budget. Open: ``repeat_hi`` at ff_hot (ten code-64 pulses, then ten
        code-1023 pulses at 10 MHz, trim 32, extracted core) takes vc_hi
-       from 781 to 405 mV, with code 64 spreading 3.3% and code 1023
-       418 ps (1.19 ns on average).
+       from 774 to 364 mV, with code 64 spreading 4.8% and code 1023
+       274 ps (0.91 ns on average). That run took a 5 ns step; at tt the
+       same bench stopped on the time step, as the notes on the step in
+       ``doc/review_runs.rst`` describe, and was not run again.
      - ``repeat_hi`` (``make review``, not a row).
    * - 23
      - high
@@ -253,10 +255,10 @@ held.
        1.84 uA vc_hi feed, so vc_hi sat at 306 mV and bits 6 and 9 fell
        into triode (bit 6 at 30.7 LSB).
      - The series switch lets an idle bit keep its dump gate at vc_hi, the
-       line has a 4-LSB feed and the drivers are halved. Not yet checked
-       on the line itself at ff_hot.
-     - ``wake`` (code 64 and 1023) at ff_hot. A check of vc_hi at ff_hot
-       is still to come (``signoff/pending``).
+       line has a 4-LSB feed and the drivers are halved. ``repeat_hi`` at
+       ff_hot puts the idle line at 774 mV.
+     - ``wake`` (code 64 and 1023) at ff_hot, and ``repeat_hi`` at ff_hot
+       (``make review``).
    * - 24
      - medium
      - A bit of 6 to 9 selected 20 ns before Set kicks vg_hi as its source

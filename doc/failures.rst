@@ -710,8 +710,21 @@ ngspice stopped with its time step too small at node iref at ss_hot
 (``function`` at 1.06 us, at the rise of Set for code 32, and ``code1`` and
 ``codes`` at the trim change from 32 to 48) and at ff_cold (``codes`` during
 the search), and ``repeat_hi`` stopped the same way at tt and ss_cold. The
-failing events are ordinary ones (a Set edge, a trim change, a wake), so the
-fault is in how the wide reference settles, and it was not found in the time
-left. The bias block went back to the committed one (the trimmed reference
-on the 50 uA scale and the eight-finger vc_lo line), which ran every bench
-at every corner, and the power cut stays to be redone.
+failing events are ordinary ones (a Set edge, a trim change, a wake). The
+bias block went back to the committed one (the trimmed reference on the
+50 uA scale and the eight-finger vc_lo line), which had run every bench at
+every corner, and the power cut stays to be redone. The committed block then
+failed the same way, and the cause turned out to be the 5 ns step (below).
+
+Trim searches stopped at a 5 ns step
+------------------------------------
+A 5 ns step kept the widths of ``function`` at tt within 0.002% of the 2 ns
+runs, but in the whole runs the trim searches stopped at some corners with
+the time step too small just after a trim change or a Set edge: ``code1``
+and ``codes`` at ss_hot at 1.36 us, one mismatch sample of ``codes`` at tt,
+and ``repeat_hi`` at tt. A copy of the failing ``code1`` deck ran through at
+2 ns, and stopped at the same point at 5 ns without KLU and on Magic's
+unmerged netlist, so the step was the cause. The benches are back at 2 ns.
+The earlier failures at node iref with the six-fold reference and with the
+comparator fed from a bias leg also ran at 5 ns, so those two changes may not
+be at fault, and were not tried again at 2 ns.

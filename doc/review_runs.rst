@@ -498,6 +498,7 @@ so the benches stay at 2 ns.
 The codes bench measured each code twice, on the way up and on the way down.
 It now takes each code once, short and long codes in turn (1, 32, 2, 31 and
 so on), so each pulse follows one of very different length, and loads the
-next code as Set falls. At tt it gives 1.22% at code 19 (1.21% at code 19
-before) in 559 s with other runs on the machine, against 1,407 s in the last
-whole run. The code-1 bench (mostly the search) took 164 s against 275 s.
+next code as Set falls. At tt, at a 5 ns step, it gave 1.22% at code 19
+(1.21% at code 19 before) in 559 s with other runs on the machine, against
+1,407 s in the last whole run, and the code-1 bench (mostly the search) took
+164 s against 275 s.
