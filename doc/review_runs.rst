@@ -493,7 +493,10 @@ widths of ``function`` at tt, but in whole runs the trim searches then
 stopped at some corners with the time step too small just after a trim
 change or a Set edge (``code1`` at ss_hot at 1.36 us, for one). The same
 deck at 2 ns ran through, with and without KLU and on Magic's netlist too,
-so the benches stay at 2 ns.
+so the benches stay at 2 ns. With these changes the whole ``.ci/run`` on a
+clean clone took 32.7 minutes and 233 CPU-minutes on 8 cores, against 448
+CPU-minutes for the whole ``make signoff`` before, and still almost twice the
+plan's 120 (``cpu_budget`` in ``signoff/pending``).
 
 The codes bench measured each code twice, on the way up and on the way down.
 It now takes each code once, short and long codes in turn (1, 32, 2, 31 and

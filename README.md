@@ -40,54 +40,46 @@ saturation.
 
 ## Results
 
-Every figure below comes from one whole `make signoff` run (both
-configurations, `signoff run` with 8 jobs) on the committed circuits and
-benches, on the development machine. The core is drawn, and every bench that
-includes it ran on its extracted netlist (capacitance only) with the other
-blocks on the schematic; signoff labels such a mixed run "schematic". The
-run took 64.5 minutes and 448 CPU-minutes on 8 cores, and `make tables`,
-`make unit` and `make layout` add about 3 CPU-minutes, so `.ci/run` is far
-over the plan's 120 CPU-minutes (listed as `cpu_budget`). `.ci/run` itself
-was not timed on a clean clone this time. A clean clone of the same tree
-ran the installs, tables, tests, layout and the core's configuration in
-2.3 minutes (2.8 CPU-minutes).
-
-The generator's run ended `SIGNOFF FAIL` only because five rows then on the
-pending list were met (function, mismatch, first code-1 pulse after wake,
-power-down), and those rows are now off it. Every row that still fails is
-listed in `signoff/pending`, so by the same items a run with this list ends
-`SIGNOFF OPEN`; that was not run again. The core's run ended `SIGNOFF FAIL`
-on `core_net_delay_c32`, which is now on the list too.
+Every figure below comes from one `.ci/run` on a clean clone of the
+committed tree (`make test`: tables, tests, layout, extraction, and
+`signoff run` whole on both configurations with 8 jobs), on the development
+machine. The core is drawn, and every bench that includes it ran on its
+extracted netlist (capacitance only, with Magic's parallel fingers merged
+into one device each) with the other blocks on the schematic; signoff labels
+such a mixed run "schematic". The whole `.ci/run` took 32.7 minutes wall and
+233 CPU-minutes on 8 cores, against the plan's 120 CPU-minutes (listed as
+`cpu_budget`). Both configurations ended `SIGNOFF OPEN`: every item that
+fails is on `signoff/pending`.
 
 | Row | Limit | Typical (tt) | Worst, at | Status | From |
 |---|---|---|---|---|---|
-| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 0.32% | 0.32%, tt | met | extracted core |
-| function_corners: the same at every corner | at most 3% | 0.32% | 1.27%, ss_cold | met | extracted core |
+| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 0.31% | 0.31%, tt | met | extracted core |
+| function_corners: the same at every corner | at most 3% | 0.31% | 1.27%, ss_cold | met | extracted core |
 | code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 501.2 ns | 502.1 ns, ff_cold | met | extracted core |
-| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 1.21% | 2.60%, ss_cold | met, 0.40% margin | extracted core |
-| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | | 1.84%, sample 4 | met, 1.16% margin | extracted core |
-| code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 1.04 ns | 1.64 ns, ss_cold | missed (pending) | extracted core |
+| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 1.21% | 2.63%, ss_cold | met | extracted core |
+| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% |  | 1.70%, tt sample 5 | met | extracted core |
+| code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 1.04 ns | 1.40 ns, ss_cold | met | extracted core |
 | code1023_swing: code-1023 peak | at least 90% | 101.5% | 101.1%, ff_hot | met | extracted core |
-| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.032% | 0.161%, ss_hot | met | extracted core |
+| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.033% | 0.161%, ss_hot | met | extracted core |
 | wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.31% | 0.47%, ff_cold | met | extracted core |
-| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 648.2 uA | 648.2 uA, tt | missed (pending) | extracted core |
-| powerdown_current: power-down at ff_hot | at most 2 uA | | 1.94 uA, ff_hot | met, 0.06 uA margin | extracted core |
-| jitter (stretch): code-1 jitter, estimate from .noise | at most 500 ps | | 470 ps, ss_hot | met, gates nothing | schematic |
+| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 648.1 uA | 648.1 uA, tt | missed (pending) | extracted core |
+| powerdown_current: power-down at ff_hot | at most 2 uA |  | 1.64 uA, ff_hot | met | extracted core |
+| jitter: code-1 jitter (stretch), estimate from .noise | at most 500 ps | 395 ps | 470 ps, ss_hot | met, gates nothing | schematic |
 | calibration_time, calibration_width, calibration_cosim | 8 us, 2.5%, 2.5% | | | pending (logic and model) | |
 | model_agreement, monotonic (stretch) | 1.5%, no reversal | | | pending (model) | |
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | pending (logic) | |
 
 The project's own rows, in the same run:
 
-| Row | Limit | Worst, at | Status |
-|---|---|---|---|
-| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 279 ns, ss_hot | met |
-| idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.080%, ff_hot | met |
-| output_low_after_pulse: output peak after each pulse up to the next rise of Set | at most 10% | 0.011%, ff_cold | met |
-| steer_flat: bit current over the node sweep, bits 0, 5 and 9 | at most 0.1% | 3.77%, ss_hot (1.31% at best, ff_cold) | missed (pending) |
-| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | 13.1%, ff_hot (7.6% at best, ss_cold) | missed (pending) |
-| wake_code1023: first code-1023 pulse 300 ns after wake | 0.3 to 1.5 ns | 1.81 ns, ss_cold | missed (pending) |
-| core_net_delay_c32 (`signoff/core.toml`): comparator delay at 32 LSB less a 32nd of that at 1 LSB, extracted core | -95 to 95 ps | 125 ps, ff_cold (97 ps at tt) | missed (pending) |
+| Row | Limit | Typical (tt) | Worst, at | Status | From |
+|---|---|---|---|---|---|
+| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 242 ns | 279 ns, ss_hot | met | schematic |
+| idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.009% | 0.080%, ff_hot | met | schematic |
+| output_low_after_pulse: output peak after each pulse up to the next rise of Set | at most 10% | 0.008% | 0.011%, ff_cold | met | extracted core |
+| steer_flat: bit current over the node sweep, bits 0, 5 and 9 | at most 0.1% | 1.83% | 3.77%, ss_hot | missed (pending) | schematic |
+| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | 12.7% | 13.3%, ff_hot | missed (pending) | extracted core |
+| wake_code1023: first code-1023 pulse 300 ns after wake | 0.3 to 1.5 ns | 1.04 ns | 1.44 ns, ss_cold | met | extracted core |
+| core_net_delay_c32 (`signoff/core.toml`): comparator delay at 32 LSB less a 32nd of that at 1 LSB | -95 to 95 ps | 97 ps | 125 ps, ff_cold (-48 ps at ss_hot) | missed (pending) | extracted core |
 
 The drawn core (`signoff/core.toml`) passes DRC and LVS, and its planted
 fault (`tests/faults/divider_top_stub.patch`, a divider unit's top stub run
