@@ -256,7 +256,7 @@ held.
        into triode (bit 6 at 30.7 LSB).
      - The series switch lets an idle bit keep its dump gate at vc_hi, the
        line has a 4-LSB feed and the drivers are halved. ``repeat_hi`` at
-       ff_hot puts the idle line at 774 mV.
+       ff_hot (run at a 5 ns step) puts the idle line at 774 mV.
      - ``wake`` (code 64 and 1023) at ff_hot, and ``repeat_hi`` at ff_hot
        (``make review``).
    * - 24
