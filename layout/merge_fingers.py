@@ -18,6 +18,11 @@ def value(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+def is_mos(line):
+    fields = line.split()
+    return line.startswith("X") and len(fields) >= 6 and fields[5] in MOS
+
+
 def parse(line):
     fields = line.split()
     name, drain, gate, source, bulk, model = fields[:6]
@@ -34,8 +39,7 @@ def merge(lines):
     groups = OrderedDict()
     out = []
     for line in lines:
-        fields = line.split()
-        if len(fields) < 6 or not line.startswith("X") or fields[5] not in MOS:
+        if not is_mos(line):
             out.append(line)
             continue
         name, drain, gate, source, bulk, model, params = parse(line)
@@ -82,8 +86,8 @@ def main():
     with open(sys.argv[2], "w") as target:
         target.write("* merged fingers, written by layout/merge_fingers.py from %s\n" % sys.argv[1])
         target.writelines(merged)
-    devices = sum(1 for line in lines if line.startswith("X") and line.split()[5:6] and line.split()[5] in MOS)
-    kept = sum(1 for line in merged if line.startswith("X") and line.split()[5] in MOS)
+    devices = sum(1 for line in lines if is_mos(line))
+    kept = sum(1 for line in merged if is_mos(line))
     print("merge_fingers: %d MOS fingers into %d devices" % (devices, kept))
 
 
