@@ -533,9 +533,10 @@ reference on 4 of the 16 fingers, bit 0 at trim 32 came out 9% high at tt
 (2.251 against 2.067 uA, ``bias_trim`` deck run on a copy under ``build/``),
 and 12.7% high with the diode at eight times. The wide diode runs at a lower
 density and, at ff_hot, near 0.1 V, where its own drain voltage costs it a
-few percent, so the legs carry more than the unit count gives. The diode is
-now six times the legs with the reference on three fingers rather than
-16/6, which put bit 0 at trim 32 within 0.2% of the old figure at tt.
+few percent, so the legs carry more than the unit count gives. The diode
+was then made six times the legs with the reference on three fingers rather
+than 16/6, which put bit 0 at trim 32 within 0.2% of the old figure at tt.
+This reference was later taken back (see the time step failures below).
 
 Boost reference off the trimmed reference
 -----------------------------------------
@@ -545,9 +546,9 @@ same fraction, vp_b fell from the supply on a quarter of the current and the
 boosted trim step took 301 ns at tt (243 ns before). With the boost legs at
 six times but both references widened to 2.25 um fingers, vp_b and vp_t no
 longer ran at one density and the step took 526 ns at tt. Both runs were the
-``bias_trim`` deck on a copy under ``build/``. The boost legs are now six times
-the legs, the boost reference 18 fingers against three, all of one finger
-size.
+``bias_trim`` deck on a copy under ``build/``. The boost legs were then made
+six times the legs, the boost reference 18 fingers against three, all of one
+finger size.
 
 Boost legs kept charging sref after power-down
 ----------------------------------------------
@@ -568,8 +569,8 @@ Tying the boost legs' gates to vg_ref and switching their drains instead
 removed the dip at the start of each boost, but at its end the legs' drains
 fell by 0.55 V and pulled vg_ref 16 mV down through their gate-drain
 capacitance. The boosted trim step took 558 ns at ss_hot (``bias_trim`` deck,
-copy under ``build/``). The gate switch was kept, and the drain switches are
-only for power-down.
+copy under ``build/``). The gate switch was kept, and the drain switches were
+used only for power-down.
 
 Boost copy of vc_lo starved by its switch
 -----------------------------------------
@@ -584,9 +585,9 @@ Boost copy short of charge when its gate closed
 On the six-fold boost reference the vg_lo copy was still low when its gate
 to the line closed 15 ns into the boost, so the line fell to 0.286 V at ss_hot
 and did not recover within the boost (341 ns for the step, ``bias_trim`` deck,
-copy under ``build/``). The gate of the boost legs is now six times wider and
-the gate to the line closes later, which gave 207, 217 and 264 ns at tt,
-ss_cold and ss_hot.
+copy under ``build/``). The gate of the boost legs was then made six times
+wider and the gate to the line closed later, which gave 207, 217 and 264 ns
+at tt, ss_cold and ss_hot.
 
 Two-finger vc_lo line moved code 32
 -----------------------------------
@@ -625,8 +626,9 @@ a trim search failed at ff_cold: at the change from trim 28 to 26, and at
 the wake after a power-down, ngspice stopped with its time step too small
 at node iref (with and without KLU, and with itl4 at 60, gmin at 1e-12 or
 abstol at 1e-11). With the comparator's own bias chain and the same bias
-block the same search ran through (trim 25, 500.6 ns). The cause is not
-found, and the comparator keeps its chain.
+block the same search ran through (trim 25, 500.6 ns). The cause was not
+found then, and the comparator kept its chain. These runs took a 5 ns step,
+which later turned out to stop the searches on its own (below).
 
 Bits 6 to 9 drivers starved by single wide fingers
 --------------------------------------------------
@@ -652,15 +654,16 @@ runs from a supply that a PMOS header cuts in power-down, which brought the
 steering to 0.28 uA and ``powerdown`` at ff_hot to 1.64 uA. A first header
 of 16 um with 1 pF let its supply droop 170 mV at each Set edge, and code
 1023 at ss_cold came back to 1.38 ns. The header is now 64 um in eight
-fingers with 2 pF, the droop is 64 mV and ``code1023`` gives 1.28 ns at
-ss_cold and 1.21 ns at ss_hot.
+fingers with 2 pF, the droop is 64 mV, and ``code1023`` gave 1.28 ns at
+ss_cold and 1.21 ns at ss_hot with the code loaded 20 ns before Set (1.40 ns
+at ss_cold in the clean-clone run, with the code loaded 500 ns before).
 
 Code 64 short in steady state
 -----------------------------
 The first code-64 pulse after a wake misses by 8 to 13%, and probes at
 ss_cold (whole generator on the extracted core, trim 30, exploration deck)
-show that the later pulses are shorter still. With the drivers of the
-previous commit the first pulse came out 7.6% short, as in ``wake``, and the
+show that the later pulses are shorter still. With the drivers as they
+were before the fingering the first pulse came out 7.6% short, as in ``wake``, and the
 pulses 0.6, 1.2 and 1.8 us after it 14.2 to 14.6% short. In a steady run
 code 32 gave 15.87 ns against 15.63 ns and code 64 gave 6.59 ns against
 7.81 ns. vg_hi held within 0.2 mV through the pulse, and a DC run of bias,
