@@ -505,3 +505,46 @@ next code as Set falls. At tt, at a 5 ns step, it gave 1.22% at code 19
 (1.21% at code 19 before) in 559 s with other runs on the machine, against
 1,407 s in the last whole run, and the code-1 bench (mostly the search) took
 164 s against 275 s.
+
+Where the time goes now
+-----------------------
+
+A profile of ``code1`` at tt on the committed circuits (the deck with
+``rusage`` added, ``signoff sim`` alone on the machine) took 171 s: 9,519
+accepted and 2,442 rejected time points in 7.5 us, 35,882 Newton
+iterations, and 156 s of the 169 s of analysis spent loading the devices.
+The ramps at the 2 ns step take 3,308 of the points. The rest fall in
+clusters at the events of each search step: the trim change with its
+boost (about 295 points over 40 ns), the end of the boost (152), the rise
+of Set (178) and the decision with the fall of Set (171). In ``codes`` at
+tt the search took 8,883 points and the 32 pulses after it 18,623 (about
+580 a code) in 589 s.
+
+Two charge tolerances were tried again on these circuits, with every other
+setting as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - ``code1`` at tt
+     - Other corners
+   * - 1e-16 (committed)
+     - 35,225 iterations, 501.240 ns
+     -
+   * - 1e-15
+     - 29,117 iterations, 501.237 ns
+     - code 1 within 0.003% at the other four corners, 17 to 20% fewer
+       iterations; ``codes`` at tt 85,215 iterations against 114,515 and
+       1.195% at code 19 against 1.209%
+   * - 1e-14
+     - 23,844 iterations, 501.208 ns
+     - stopped with the time step too small at ss_cold, ff_hot and ff_cold
+
+At 1e-14 the run at ss_cold stopped at the comparator's decision (the
+other two were not examined). Its stored waveform shows the decision inside one 2 ns step with every
+line of the bias block steady, so the node that ngspice names (iref) is
+not the cause. At 1e-15 the code-19 width moved by 0.015%, over the 0.01%
+that the benches are held to, so the committed tolerances stay. Reltol
+1e-3 with chgtol 1e-14 also stopped with the time step too small, at
+tt, at 5.34 us in the fifth search step (not examined further). The lever left is the number of devices, since every device is loaded at every iteration.
