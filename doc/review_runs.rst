@@ -543,8 +543,8 @@ setting as committed:
 
 At 1e-14 the run at ss_cold stopped at the comparator's decision (the
 other two were not examined). Its stored waveform shows the decision inside one 2 ns step with every
-line of the bias block steady, so the node that ngspice names (iref) is
-not the cause. At 1e-15 the code-19 width moved by 0.015%, over the 0.01%
+line of the bias block steady, so the node that ngspice names (iref) does
+not look like the cause. At 1e-15 the code-19 width moved by 0.015%, over the 0.01%
 that the benches are held to, so the committed tolerances stay. Reltol
 1e-3 with chgtol 1e-14 also stopped with the time step too small, at
 tt, at 5.34 us in the fifth search step (not examined further). The lever left is the number of devices, since every device is loaded at every iteration.
