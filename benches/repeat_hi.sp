@@ -14,37 +14,19 @@ source benches/wake.ctl
 let period = 100n
 let high_time = 65n
 let set_max = high_time
-let widths = vector(10)
+let train_pulses = 10
 let line_start = time_now
 
+* code 64 from the wake, then code 1023 from the last fall of Set
 let code_value = 64
-source benches/setcode.ctl
-let first_rise = time_now + 40n
-let count = 0
-while count < 10
-  let t_next = first_rise + count * period
-  source benches/advance.ctl
-  source benches/pulse.ctl
-  let widths[count] = pulse_width
-  let t_next = set_rise + high_time
-  source benches/release.ctl
-  let count = count + 1
-end
-let code64_widths = widths
+let train_lead = 40n
+source benches/train.ctl
+let code64_widths = train_widths
 
 let code_value = 1023
-source benches/setcode.ctl
-let first_rise = time_now + 35n
-let count = 0
-while count < 10
-  let t_next = first_rise + count * period
-  source benches/advance.ctl
-  source benches/pulse.ctl
-  let widths[count] = pulse_width
-  let t_next = set_rise + high_time
-  source benches/release.ctl
-  let count = count + 1
-end
+let train_lead = period - high_time
+source benches/train.ctl
+let widths = train_widths
 
 meas tran line_min min v(xdut.vc_hi) from=$&line_start to=$&time_now
 meas tran line_max max v(xdut.vc_hi) from=$&line_start to=$&time_now
