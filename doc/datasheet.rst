@@ -133,7 +133,7 @@ Ports
    * - trim[5:0]
      - in
      - DAC unit current. Each bit moves its units from the reference diode
-       to the legs, so the legs carry 50 uA x (200 + trim) / (259 - trim),
+       to the legs, so the legs carry 50 uA x (200 + trim) / (6 x (259 - trim)),
        about +26% to -21% of width from mid-range in steps near 0.75%
    * - pulse
      - out

@@ -2,10 +2,6 @@
 
 .subckt bias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd avss
 
-* DAC scale. Both PMOS references (line and boost) are this many 2u/0.5u
-* fingers, the same as the feeds, so I_lsb goes as 1/fingers.
-.param fingers=16
-
 * control inverters
 xpdn pd_b pd avss avss sg13_lv_nmos w=0.5u l=0.13u
 xpdp pd_b pd avdd avdd sg13_lv_pmos w=1u l=0.13u
@@ -14,13 +10,14 @@ xbop boost_b boost avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * Common source of the reference diode, every leg and the vbp mirror, opened
 * in power-down so the stack cuts the leg leakage. All of them sit on sref,
-* so its drop (about 5 mV at 115 uA) cancels in every ratio.
+* so its drop (about 4 mV at 70 uA) cancels in every ratio.
 xsref sref pd_b avss avss sg13_lv_nmos w=20u l=0.13u
 
-* Reference diode, stacked. Its fixed part is 196 units, and every trim unit
-* whose bit is low joins it (below), so the diode holds 259 - trim units and
-* the legs 200 + trim.
-xmr vg_ref vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=196
+* Reference diode, stacked. It is six times the legs, so the trimmed
+* reference runs on a sixth of the current. Its fixed part is 6 x 196 units,
+* and every trim bit that is low adds six units per weight (below), so the
+* diode holds 6 x (259 - trim) units and the legs 200 + trim.
+xmr vg_ref vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=1176
 * Stack device. It keeps the iref node small, and in power-down it is the path
 * by which sref leaks to the grounded iref pin.
 xmrc iref iref vg_ref avss sg13_lv_nmos w=0.5u l=2u m=25
@@ -40,8 +37,9 @@ xti5n trim5_b trim5 avss avss sg13_lv_nmos w=0.5u l=0.13u
 xti5p trim5_b trim5 avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * Trim legs. Each bit's units go to vp_t while the bit is high and back into
-* the reference diode while it is low, so
-*   I_t = 50 uA x (200 + trim) / (259 - trim).
+* the reference diode while it is low, where five more units per weight join
+* them, so
+*   I_t = 50 uA x (200 + trim) / (6 x (259 - trim)).
 * A unit moved changes both sides, which keeps the step near 0.89% of current
 * over the whole range (0.76% of width, the bits following the line current
 * with an exponent near 0.86) and covers a width ratio of 1.50 from trim 4
@@ -49,50 +47,74 @@ xti5p trim5_b trim5 avdd avdd sg13_lv_pmos w=1u l=0.13u
 * The legs carry no cascode. At 1.08 V and ss the PMOS references sit near
 * 0.45 V, too low for a cascoded leg, and a leg drain within 0.3 V of the
 * diode's costs only a common error that the trim removes.
-xlb vp_t vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=200
+* Drain switches of the legs and the boost legs, at one density, open in
+* power-down. They cut the leak from vp_t and vp_b into sref, which charges
+* the wide diode's node for microseconds after power-down. They are wide
+* because a drop of 30 mV or more moved vp_b off vp_t by a millivolt.
+xlbs vp_t pd_b vp_tl avss sg13_lv_nmos w=16u l=0.13u
+xlb vp_tl vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=200
 xl0 t0 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=1
-xl0on vp_t trim0 t0 avss sg13_lv_nmos w=1u l=0.13u
+xl0on vp_tl trim0 t0 avss sg13_lv_nmos w=1u l=0.13u
 xl0off vg_ref trim0_b t0 avss sg13_lv_nmos w=1u l=0.13u
 xl1 t1 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=2
-xl1on vp_t trim1 t1 avss sg13_lv_nmos w=1u l=0.13u
+xl1on vp_tl trim1 t1 avss sg13_lv_nmos w=1u l=0.13u
 xl1off vg_ref trim1_b t1 avss sg13_lv_nmos w=1u l=0.13u
 xl2 t2 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=4
-xl2on vp_t trim2 t2 avss sg13_lv_nmos w=1u l=0.13u
+xl2on vp_tl trim2 t2 avss sg13_lv_nmos w=1u l=0.13u
 xl2off vg_ref trim2_b t2 avss sg13_lv_nmos w=1u l=0.13u
 xl3 t3 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=8
-xl3on vp_t trim3 t3 avss sg13_lv_nmos w=1u l=0.13u
+xl3on vp_tl trim3 t3 avss sg13_lv_nmos w=1u l=0.13u
 xl3off vg_ref trim3_b t3 avss sg13_lv_nmos w=1u l=0.13u
 xl4 t4 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=16
-xl4on vp_t trim4 t4 avss sg13_lv_nmos w=1u l=0.13u
+xl4on vp_tl trim4 t4 avss sg13_lv_nmos w=1u l=0.13u
 xl4off vg_ref trim4_b t4 avss sg13_lv_nmos w=1u l=0.13u
 xl5 t5 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=32
-xl5on vp_t trim5 t5 avss sg13_lv_nmos w=1u l=0.13u
+xl5on vp_tl trim5 t5 avss sg13_lv_nmos w=1u l=0.13u
 xl5off vg_ref trim5_b t5 avss sg13_lv_nmos w=1u l=0.13u
 
-* trimmed PMOS reference, about 60 uA at mid-range trim
-xpt vp_t vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m={fingers}
+* diode units of the low trim bits
+xr0 r0 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=5
+xr0on vg_ref trim0_b r0 avss sg13_lv_nmos w=1u l=0.13u
+xr1 r1 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=10
+xr1on vg_ref trim1_b r1 avss sg13_lv_nmos w=1u l=0.13u
+xr2 r2 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=20
+xr2on vg_ref trim2_b r2 avss sg13_lv_nmos w=1u l=0.13u
+xr3 r3 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=40
+xr3on vg_ref trim3_b r3 avss sg13_lv_nmos w=1u l=0.13u
+xr4 r4 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=80
+xr4on vg_ref trim4_b r4 avss sg13_lv_nmos w=1u l=0.13u
+xr5 r5 vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=160
+xr5on vg_ref trim5_b r5 avss sg13_lv_nmos w=1u l=0.13u
 
-* Boost legs, the same set on a gate node of their own. The gate node follows
-* vg_ref only while boost is high and sits at avss otherwise, so the boost
-* reference draws nothing between boosts. Closing it dips vg_ref for about
-* 20 ns at the start of each boost, which the boost itself then settles.
-xkgn vg_ref boost vg_bl avss sg13_lv_nmos w=2u l=0.13u
-xkgp vg_ref boost_b vg_bl avdd sg13_lv_pmos w=2u l=0.13u
+* Trimmed PMOS reference, about 11 uA at mid-range trim, in fingers of the
+* feeds. Three rather than 16/6, because the wide diode runs at a sixth of
+* the density of the legs, which then carry about 12% more than the count.
+xpt vp_t vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=3
+
+* Boost legs, six times the set, so the boost reference runs at the trimmed
+* reference's density on 18 fingers. Their gate node follows vg_ref only
+* while boost is high and sits at avss otherwise, so the boost reference
+* draws nothing between boosts. Closing it dips vg_ref at the start of each
+* boost, which the boost itself then settles. The gate switch is wide for
+* the six-fold gate.
+xkgn vg_ref boost vg_bl avss sg13_lv_nmos w=12u l=0.13u
+xkgp vg_ref boost_b vg_bl avdd sg13_lv_pmos w=12u l=0.13u
 xkpd vg_bl boost_b avss avss sg13_lv_nmos w=0.3u l=2u
-xkb vp_b vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=200
-xk0 tb0 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=1
-xk0on vp_b trim0 tb0 avss sg13_lv_nmos w=1u l=0.13u
-xk1 tb1 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=2
-xk1on vp_b trim1 tb1 avss sg13_lv_nmos w=1u l=0.13u
-xk2 tb2 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=4
-xk2on vp_b trim2 tb2 avss sg13_lv_nmos w=1u l=0.13u
-xk3 tb3 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=8
-xk3on vp_b trim3 tb3 avss sg13_lv_nmos w=1u l=0.13u
-xk4 tb4 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=16
-xk4on vp_b trim4 tb4 avss sg13_lv_nmos w=1u l=0.13u
-xk5 tb5 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=32
-xk5on vp_b trim5 tb5 avss sg13_lv_nmos w=1u l=0.13u
-xpbr vp_b vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m={fingers}
+xkbs vp_b pd_b vp_bl avss sg13_lv_nmos w=96u l=0.13u
+xkb vp_bl vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=1200
+xk0 tb0 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=6
+xk0on vp_bl trim0 tb0 avss sg13_lv_nmos w=6u l=0.13u
+xk1 tb1 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=12
+xk1on vp_bl trim1 tb1 avss sg13_lv_nmos w=6u l=0.13u
+xk2 tb2 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=24
+xk2on vp_bl trim2 tb2 avss sg13_lv_nmos w=6u l=0.13u
+xk3 tb3 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=48
+xk3on vp_bl trim3 tb3 avss sg13_lv_nmos w=6u l=0.13u
+xk4 tb4 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=96
+xk4on vp_bl trim4 tb4 avss sg13_lv_nmos w=6u l=0.13u
+xk5 tb5 vg_bl sref avss sg13_lv_nmos w=0.5u l=2u m=192
+xk5on vp_bl trim5 tb5 avss sg13_lv_nmos w=6u l=0.13u
+xpbr vp_b vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=18
 
 * bits 0 to 5 line, about 60 uA at trim 32 (1.15 uA/um at l=4u, gm/ID near 11)
 * The diode has no cascode, so its boost copy can match it exactly and no
@@ -111,9 +133,12 @@ xdb vgb_lo vgb_lo avss avss sg13_lv_nmos w=4u l=4u m=182
 xbgn vg_lo tg vgb_lo avss sg13_lv_nmos w=16u l=0.13u
 xbgp vg_lo tg_b vgb_lo avdd sg13_lv_pmos w=16u l=0.13u
 
-* The gate to the line closes about 15 ns after boost rises, so the copy
-* first charges on its own feed. It opens with boost falling.
-xdlp bdly boost_b avdd avdd sg13_lv_pmos w=0.2u l=4u
+* The gate to the line closes a while after boost rises (the long pull-up
+* below), so the copy first charges on its own feed. It opens with boost
+* falling. The pull-up is 10u long because at 4u the copy was still low on
+* the six-fold boost reference when the gate closed, and the line took the
+* rest of the boost to recover the charge it gave up.
+xdlp bdly boost_b avdd avdd sg13_lv_pmos w=0.2u l=10u
 xdln bdly boost_b avss avss sg13_lv_nmos w=0.5u l=0.13u
 xdlcap avss bdly avss avss sg13_lv_nmos w=2u l=2u
 xtgpa tg_b boost avdd avdd sg13_lv_pmos w=1u l=0.13u
@@ -139,8 +164,9 @@ xbpd vgb_lo boost_b avss avss sg13_lv_nmos w=0.3u l=1u
 * Cascode line, bits 0 to 5: self-cascode, top at four times the steering
 * cascodes' density, bottom in triode. That holds the bit sources near 0.19 V
 * at ss_cold, where a node at 0.34 V still leaves source and cascode
-* saturated, and near 0.27 V at tt. Eight 4 uA fingers, so the line takes
-* back within a few ns the cascode gate charge of each Set edge.
+* saturated, and near 0.27 V at tt. Eight fingers of about 4 uA, so the line
+* takes back within a few ns the cascode gate charge of each Set edge. With
+* two, codes 1 to 32 at ss_cold came to 4.3 to 4.9%.
 xfcl vc_lo vp_t avdd avdd sg13_lv_pmos w=2u l=0.5u m=8
 xvlt vc_lo vc_lo zc_lo avss sg13_lv_nmos w=1.2u l=0.5u
 xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=3u l=2u
@@ -149,12 +175,13 @@ xvlb zc_lo vc_lo avss avss sg13_lv_nmos w=3u l=2u
 * selected bits at each Set edge.
 xcvl vc_lo avss cap_cmim w=41u l=41u
 
-* Boost copy of the vc_lo self-cascode at 32 times the current, so it also
+* Boost copy of the vc_lo self-cascode at 4 times the current, so it also
 * charges the decoupling inside the boost. At wake the bit sources jump and
 * drag vc_lo through the cascode gates, and the copy pulls the line back
 * while the boost lasts.
 xfcb fcb vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u m=32
-xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=4u l=0.13u
+* wide, so its drop leaves the copy's feed its full current at 1.08 V
+xsfcb vcb feed_on_b fcb avdd sg13_lv_pmos w=16u l=0.13u
 xvbt vcb vcb zc_b avss sg13_lv_nmos w=0.3u l=0.5u m=16
 xvbb zc_b vcb avss avss sg13_lv_nmos w=3u l=2u m=4
 xcbn vc_lo tg vcb avss sg13_lv_nmos w=4u l=0.13u
@@ -240,10 +267,14 @@ xops ots boost_b avdd avdd sg13_lv_pmos w=20u l=0.25u
 * vc_hi decoupling: bit 9 draws about 1 pC when its cascode gate is switched on
 xcvh vc_hi avss cap_cmim w=80u l=80u
 
-* Comparator bias, near 10 uA at mid-range trim. The diode moves with the
-* trim, so it runs from about 9 to 11 uA over the range.
-xlp vbp vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=41
-xpb vbp vbp avdd avdd sg13_lv_pmos w=2u l=1u
+* Comparator bias, near 5 uA at mid-range trim, into a diode of the same
+* 1u/1u as its copy in the comparator, so the comparator sees the level that
+* a 2u diode gave on 10 uA. The leg count (119 rather than 123) was set in
+* simulation to hold vbp at tt. It moves with the trim, from about 4.5 to
+* 6 uA over the range. The drain switch opens in power-down, as on the legs.
+xlps vbp pd_b vbpl avss sg13_lv_nmos w=2u l=0.13u
+xlp vbpl vg_ref sref avss sg13_lv_nmos w=0.5u l=2u m=119
+xpb vbp vbp avdd avdd sg13_lv_pmos w=1u l=1u
 
 * power-down clamps
 xpd1 iref pd avss avss sg13_lv_nmos w=1u l=0.13u
