@@ -71,44 +71,35 @@ cwen en avss 15f
 * model gives a single wide finger far less current. A 64 um single finger
 * left gn9 near 0.56 V for 400 ps at ss_cold.
 
-* selection and a copy delayed by two inverters
-xmnp1 nsel code avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
-xmnp2 nsel en avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
-xmnn1 nsel code nm avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
-xmnn2 nm en avss avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
-xmi1n sel nsel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u ng={max(1, split*s/32)}
-xmi1p sel nsel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
-xmi2n nseld sel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u ng={max(1, split*s/32)}
-xmi2p nseld sel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
-xmi3n seld nseld avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
-xmi3p seld nseld avdd avdd sg13_lv_pmos w={max(1, s/4)*1u} l=0.13u ng={max(1, split*s/32)}
-xmhn hd sel avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
-xmhm hd off avss avss sg13_lv_nmos w={max(1, s/4)*0.5u} l=0.13u
-xmhp1 hdm sel avdd avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u ng={max(1, split*s/16)}
-xmhp2 hd off hdm avdd sg13_lv_pmos w={max(1, s/4)*2u} l=0.13u ng={max(1, split*s/16)}
+* selection
+xmsp1 nsel code avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmsp2 nsel en avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmsn1 nsel code sm avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmsn2 sm en avss avss sg13_lv_nmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
+xmin sel nsel avss avss sg13_lv_nmos w={max(1, s/2)*0.5u} l=0.13u ng={max(1, split*s/32)}
+xmip sel nsel avdd avdd sg13_lv_pmos w={max(1, s/2)*1u} l=0.13u ng={max(1, split*s/16)}
 
-* Node cascode gate, vc or avss. It rises with nsel and falls only with the
-* delayed copy, after the dump gate is back. The NMOS helper from vc is gated
-* by sel, which is gone before the pull-down engages, so vc never sees a
-* path to avss. The PMOS pull-ups have a well of their own on the port well
-* (vc_hi in bits 6 to 9), so they run without back bias.
-xmgnp1 gn nsel vc well sg13_lv_pmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
-xmgnp2 gn nseld vc well sg13_lv_pmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
+* Node cascode gate, vc or avss. The NMOS helper from vc brings it up fast,
+* the PMOS finishes at vc. The pull-down waits for the dump gate to come back
+* up, so the dump takes the current before the node cascode lets go, and sel
+* has turned the helper off long before. The pull-ups sit in a well on the
+* port well (vc_hi in bits 6 to 9), so they run without back bias.
+xmgnp gn nsel vc well sg13_lv_pmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
 xmgnh gn sel vc avss sg13_lv_nmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
 xmgnn1 gn nsel gnm avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
-xmgnn2 gnm nseld avss avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
+xmgnn2 gnm gd avss avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
 
-* Dump cascode gate, vc while off is low and the bit is not steered to the
-* node. An idle bit of 6 to 9 keeps it at vc too, so its drain sits near vc
-* less a threshold while the bit's own switch is open. It falls only with
-* the delayed copy, so the dump lets go after the node cascode conducts,
-* and it rises first on release. Its helper (hd) is off one inverter before
-* the pull-down engages.
-xmgdp1 gdp off vc avdd sg13_lv_pmos w={s*4u} l=0.13u ng={max(1, split*s/2)}
-xmgdp2 gd sel gdp avdd sg13_lv_pmos w={s*4u} l=0.13u ng={max(1, split*s/2)}
-xmgdp3 gd seld gdp avdd sg13_lv_pmos w={s*4u} l=0.13u ng={max(1, split*s/2)}
-xmgdh gd hd vc avss sg13_lv_nmos w={s*2u} l=0.13u ng={max(1, split*s/4)}
-xmgdn1 gd off avss avss sg13_lv_nmos w={s*0.5u} l=0.13u ng={max(1, split*s/16)}
-xmgdn2 gd sel gdm avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
-xmgdn3 gdm seld avss avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
+* Power-down holds gn low while gd is at avss. The bias pulls vc to avss in
+* power-down, so this and the dump gate's own pull-down load nothing.
+xmgnoff gn off avss avss sg13_lv_nmos w=0.5u l=0.13u
+
+* Dump cascode gate, vc while the bit is idle and off is low. Because vc is
+* below the sum of the two thresholds, the pair on sel never conducts at once.
+* An idle bit of 6 to 9 keeps it at vc too, so its drain sits near vc less a
+* threshold while the bit's own switch is open. The narrow pull-down lets go
+* of the dump after the node cascode conducts. The PMOS alone brings gd back
+* slowly, which is acceptable because only the release of gn waits for it.
+xmgdp gd sel vc avdd sg13_lv_pmos w={s*4u} l=0.13u ng={max(1, split*s/2)}
+xmgdn gd sel avss avss sg13_lv_nmos w={s*0.5u} l=0.13u ng={max(1, split*s/16)}
+xmgdoff gd off avss avss sg13_lv_nmos w={s*0.5u} l=0.13u ng={max(1, split*s/16)}
 .ends steer_bit
