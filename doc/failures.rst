@@ -731,3 +731,48 @@ unmerged netlist, so the step was the cause. The benches are back at 2 ns.
 The earlier failures at node iref with the six-fold reference and with the
 comparator fed from a bias leg also ran at 5 ns, so those two changes may not
 be at fault, and were not tried again at 2 ns.
+
+The six-fold reference was then run again at the 2 ns step, with the
+eight-finger vc_lo line: 24 runs (``supply``, ``powerdown``, ``bias_trim``,
+``function`` and ``code1`` at every corner, ``codes`` at four, ``wake`` at
+two, ``repeat_hi`` at tt) ran through without a stop.
+
+Comparator leg on the wide diode ran hot
+----------------------------------------
+With the six-fold reference, a comparator leg of 246 units into the 2u/1u
+PMOS diode carried about 12% more than its count, because the wide
+reference diode runs at a sixth of the legs' density. vbp ran high, the
+supply came to 599.4 uA and ``function`` at ss_cold to 1.92%. The leg is now
+119 units with a drain switch into a 1u/1u diode at about 5 uA, which gave
+581.4 uA and 1.51%.
+
+The six-fold reference lengthens the untrimmed widths at ss_cold
+----------------------------------------------------------------
+Untrimmed code 1 at ss_cold came to 512.4 ns on the six-fold reference
+against 495.8 ns on the block before it, and the ratio errors rose by about
+0.2 points (``function`` 1.51% against 1.27%, ``codes`` after the search
+2.83% against 2.63%). Both rows are met. This is not mended.
+
+Halved gate line for bits 0 to 5
+--------------------------------
+Halving the vg_lo line (its feed to 8 fingers, the diode to 7 and the boost
+copy to match) saved a further 36 uA (544.9 uA), but the line's time
+constants rose to 130 and 155 ns at tt and 159 and 180 ns at ss_hot, over
+the plan's 100 ns, and the unboosted trim step settled in up to 1,113 ns.
+It was taken back.
+
+The lean steering bit shortened every width
+-------------------------------------------
+The steering bit was rebuilt with 14 devices instead of 26, to cut the
+simulation time (``function`` and ``code1`` at tt took 24% less CPU in
+paired runs). Its dump pull-down acts on the selection itself instead of a
+copy delayed by two inverters, so the code-32 ramp starts 0.685 ns after Set
+at tt instead of 0.833 ns, and codes 1, 8 and 32 all came out about 0.2 ns
+shorter. That removed an offset that had hidden code 32 running short at
+the hot corners: ``function`` at ss_hot came to 2.60% (0.87% before) and
+``codes`` at ss_hot to 2.53% at code 32 (1.22% before), while ``codes`` fell
+to 0.74% at tt and 1.40% at ss_cold. The first code-64 pulse after a wake
+came to 14.8% at tt against 12.7%. A dump pull-down narrowed from s x 0.5u
+to s x 0.3u gave back only 0.03 ns (``function`` 2.40% at ss_hot, 0.85% at
+tt) and was not kept. These runs used the bias block before the six-fold
+reference.

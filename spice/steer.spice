@@ -93,8 +93,8 @@ xmgnn2 gnm gd avss avss sg13_lv_nmos w={s*1u} l=0.13u ng={max(1, split*s/8)}
 * power-down, so this and the dump gate's own pull-down load nothing.
 xmgnoff gn off avss avss sg13_lv_nmos w=0.5u l=0.13u
 
-* Dump cascode gate, vc while the bit is idle and off is low. Because vc is
-* below the sum of the two thresholds, the pair on sel never conducts at once.
+* Dump cascode gate, vc while the bit is idle and off is low. vc sits near
+* the sum of the two thresholds, so the pair on sel hardly conducts at once.
 * An idle bit of 6 to 9 keeps it at vc too, so its drain sits near vc less a
 * threshold while the bit's own switch is open. The narrow pull-down lets go
 * of the dump after the node cascode conducts. The PMOS alone brings gd back
