@@ -776,3 +776,42 @@ came to 14.8% at tt against 12.7%. A dump pull-down narrowed from s x 0.5u
 to s x 0.3u gave back only 0.03 ns (``function`` 2.40% at ss_hot, 0.85% at
 tt) and was not kept. These runs used the bias block before the six-fold
 reference.
+
+Holding the comparator's mirror on fast ramps
+---------------------------------------------
+Three holds of the mirror diode's node were tried against the short code-64
+pulses (steady runs of codes 32, 64 and 128 after the search, and ``wake``
+on the extracted core). All were taken out again, and ``wake_code64`` stays
+open.
+
+#. An NMOS follower from the tail onto the mirror (3u/0.13u, its drain
+   opened by stop) held the mirror near 0.42 to 0.47 V at ff_hot. The first
+   code-64 pulse after a wake came to 5.25% (ff_hot), 7.00% (ss_cold) and
+   9.62% (tt), against 13.3, 8.43 and 12.75%. It moved codes 1 to 32 at
+   ss_cold from 2.63 to 2.89%, code 1023 after a wake at ss_cold to
+   1.499 ns, and the core's net delay at 32 LSB to 126 ps at tt and 155 ps
+   at ff_cold. At ss_cold the tail sits near 1.0 V and the follower's
+   threshold with body effect near 0.7 V, so it holds the mirror at about
+   0.3 V, far below the 0.59 V it would need.
+#. A PMOS from avdd into the mirror, its gate sampled from the tail bias
+   while Set is low and coupled to the mirror by a MIM capacitor, cut code 64
+   in a core bench from 19.7 to 13.6% short at ss_cold and from 11.9 to 6.5%
+   at ff_hot, but code 128 still tripped early at ff_hot (48% short).
+#. A PMOS sense from the tail with a gain of 16 through mirrors switched on
+   at idle at ff_hot (51 uA more) and did little at ss_cold.
+
+A mirror held by an ideal clamp at its code-32 level, in a scratch deck,
+gives code 64 within 0.4% (ss_cold) to 1.1% (ff_hot) of code 32 and code
+128 within 2.3%, because the lead then acts as a plain capacitor above
+code 32. With the clamp 40 mV lower code 64 is 11% short at both corners,
+so a hold must sit within about 20 to 30 mV of that level, which is far
+sharper than the turn-on of one device.
+
+Early trip at fast ramps
+------------------------
+At ff_hot the mirror falls below ``first`` on the fastest ramps, and the
+second stage trips early. In a steady run on the schematic code 128 came
+out 59.6% short at ff_hot (21.1% at ss_cold), and in the core bench code 128
+tripped with the node at 0.74 V against a threshold of 0.44 V. Codes 33 to
+1022 carry no limit of their own, but the widths above code 64 are far from
+500 ns over the code. This is open, beside ``wake_code64``.

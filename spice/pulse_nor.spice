@@ -2,18 +2,17 @@
 
 .subckt pulse_nor set stop pulse avdd avss
 * Set path with a matched delay. The pulse rises from set through five
-* inverters, so it starts with the discharge (the steering enable and the
-* node switches take about 0.3 ns after set) and the comparator's remaining
-* lag is taken out of every code alike. The first four run at l=0.3u to stretch
-* their delay without the area of a longer chain.
-xmsd1n setd1 set avss avss sg13_lv_nmos w=0.5u l=0.3u
-xmsd1p setd1 set avdd avdd sg13_lv_pmos w=1u l=0.3u
-xmsd2n setd2 setd1 avss avss sg13_lv_nmos w=0.5u l=0.3u
-xmsd2p setd2 setd1 avdd avdd sg13_lv_pmos w=1u l=0.3u
-xmsd3n setd3 setd2 avss avss sg13_lv_nmos w=0.5u l=0.3u
-xmsd3p setd3 setd2 avdd avdd sg13_lv_pmos w=1u l=0.3u
-xmsd4n setd4 setd3 avss avss sg13_lv_nmos w=0.5u l=0.3u
-xmsd4p setd4 setd3 avdd avdd sg13_lv_pmos w=1u l=0.3u
+* inverters, so it starts with the discharge and the comparator's remaining
+* lag is taken out of every code alike. The first four run at l=0.2u, which
+* puts code 32 after trim about as far long at ss_cold as short at ss_hot.
+xmsd1n setd1 set avss avss sg13_lv_nmos w=0.5u l=0.2u
+xmsd1p setd1 set avdd avdd sg13_lv_pmos w=1u l=0.2u
+xmsd2n setd2 setd1 avss avss sg13_lv_nmos w=0.5u l=0.2u
+xmsd2p setd2 setd1 avdd avdd sg13_lv_pmos w=1u l=0.2u
+xmsd3n setd3 setd2 avss avss sg13_lv_nmos w=0.5u l=0.2u
+xmsd3p setd3 setd2 avdd avdd sg13_lv_pmos w=1u l=0.2u
+xmsd4n setd4 setd3 avss avss sg13_lv_nmos w=0.5u l=0.2u
+xmsd4p setd4 setd3 avdd avdd sg13_lv_pmos w=1u l=0.2u
 xmsetn set_b setd4 avss avss sg13_lv_nmos w=1u l=0.13u
 xmsetp set_b setd4 avdd avdd sg13_lv_pmos w=2u l=0.13u
 
