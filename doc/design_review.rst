@@ -245,9 +245,10 @@ held.
        budget. Open: ``repeat_hi`` at ff_hot (ten code-64 pulses, then ten
        code-1023 pulses at 10 MHz, trim 32, extracted core) takes vc_hi
        from 774 to 364 mV, with code 64 spreading 4.8% and code 1023
-       274 ps (0.91 ns on average). That run took a 5 ns step; at tt the
-       same bench stopped on the time step, as the notes on the step in
-       ``doc/review_runs.rst`` describe, and was not run again.
+       274 ps (0.91 ns on average). That run took a 5 ns step. At tt and
+       a 2 ns step, with the six-fold reference and the 26-device steering
+       bit, the line runs from 781 to
+       410 mV, code 64 spreads 3.02% and code 1023 390 ps.
      - ``repeat_hi`` (``make review``, not a row).
    * - 23
      - high
@@ -287,6 +288,17 @@ held.
        to 9 cascodes now run at twice the density (half the width),
        0.080% at ff_hot.
      - ``steer_leak`` (row ``idle_switch_leakage``) at every corner.
+   * - 27
+     - medium
+     - On fast ramps the slope lead pulls the comparator's mirror below
+       ``first`` and the second stage trips early. In steady schematic runs
+       code 128 came out 59.6% short at ff_hot and 21.1% at ss_cold, and
+       code 64 about 14% short, which is also why ``wake_code64`` misses.
+     - None yet. Three holds of the mirror were tried and taken out
+       (``doc/failures.rst``); an ideal clamp shows that a hold must sit
+       within 20 to 30 mV of the mirror's code-32 level.
+     - ``wake`` (code 64) at every corner. Codes above 64 have no bench
+       of their own (``signoff/pending``, ``fast_ramp_trip``).
 
 Checked and found sound in the same review: the headroom of bit 0 at
 ss_cold and ff_cold, make before break at Set and at stop at ss_cold (no
@@ -297,3 +309,10 @@ code 32 leaves about -0.35% at code 8), and the idle sources of bits 6 to 9
 floating up with the series switch (607 to 630 mV at tt, 320 to 345 mV at
 ff_hot), with sK settled within 20 ns of a bit coming on. Power-down and
 the whole generator were not part of that review.
+
+The make-before-break check was on the steering bit of 26 devices. The
+14-device bit that replaced it still turns the node cascode on first, 43 ps
+ahead of the dump at tt and 47 ps at ss_cold for bit 5 (exploration decks),
+against 253 and 383 ps before, and the source of bit 5 dips 19 to 22 mV at
+the edge instead of 9 to 11 mV. The widths of the whole generator include
+that dip.
