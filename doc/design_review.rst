@@ -247,8 +247,8 @@ held.
        from 774 to 364 mV, with code 64 spreading 4.8% and code 1023
        274 ps (0.91 ns on average). That run took a 5 ns step. At tt and
        a 2 ns step, with the six-fold reference and the 26-device steering
-       bit, the line runs from 781 to
-       410 mV, code 64 spreads 3.02% and code 1023 390 ps.
+       bit, the line runs from 781 to 410 mV, code 64 spreads 3.02% and
+       code 1023 390 ps.
      - ``repeat_hi`` (``make review``, not a row).
    * - 23
      - high
