@@ -101,6 +101,7 @@ module dertic_logic (
   logic seen_q, seen_d;
   logic search_set_q, search_set_d;
   logic error_q, error_d;
+  logic timeout_q, timeout_d;
   logic retrim_q, retrim_pending_q, retrim_pending_d;
   logic pd_q, boost_q, ready_q, run_q;
 
@@ -125,6 +126,7 @@ module dertic_logic (
     seen_d = seen_q;
     search_set_d = search_set_q;
     error_d = error_q;
+    timeout_d = timeout_q;
     retrim_pending_d = retrim_pending_q || (retrim_s && !retrim_q);
     landed = kept_q;
 
@@ -157,6 +159,7 @@ module dertic_logic (
           step_count_d = '0;
           count_d = '0;
           seen_d = 1'b0;
+          timeout_d = 1'b0;
         end
       end
 
@@ -165,9 +168,9 @@ module dertic_logic (
         count_d = count_q + pulse_s + pulse_half_s;
         seen_d = seen_q || pulse_s;
         if (step_count_q == SET_MAX - 1'b1) begin
-          mode_d = FINISH;
+          mode_d = DECIDE;
           search_set_d = 1'b0;
-          error_d = 1'b1;
+          timeout_d = 1'b1;
         end else if (seen_q && !pulse_s) begin
           mode_d = HOLD;
           release_count_d = RELEASE - 1'b1;
@@ -188,7 +191,10 @@ module dertic_logic (
         if (count_q >= TARGET)
           landed = trial;
         kept_d = landed;
-        if (bit_q == '0) begin
+        if (timeout_q) begin
+          mode_d = FINISH;
+          error_d = 1'b1;
+        end else if (bit_q == '0) begin
           mode_d = FINISH;
           if (landed == '0 || landed == '1) begin
             error_d = 1'b1;
@@ -242,9 +248,14 @@ module dertic_logic (
   // Trim and code to the macro
   always_comb begin
     case (mode_d)
-      LOAD, MEASURE, HOLD: trim_d = kept_d | (6'd1 << bit_d);
+      LOAD, MEASURE, HOLD, DECIDE: trim_d = kept_d | (6'd1 << bit_d);
       default: trim_d = valid_trim_d;
     endcase
+
+    // Enable falling during a search pulse ends Set, and the trim follows a
+    // cycle later, so the trim never moves on an edge of Set.
+    if (search_set_q && !search_set_d)
+      trim_d = trim_q;
 
     case (mode_d)
       LOAD, MEASURE, HOLD, DECIDE, FINISH: code_d = 10'd1;
@@ -271,7 +282,7 @@ module dertic_logic (
 
     if (trim_change || high_change)
       quiet_d = SETTLE - 1'b1;
-    else if (quiet_done)
+    else if (!awake || quiet_done)
       quiet_d = '0;
     else
       quiet_d = quiet_q - 1'b1;
@@ -297,6 +308,7 @@ module dertic_logic (
       seen_q <= 1'b0;
       search_set_q <= 1'b0;
       error_q <= 1'b0;
+      timeout_q <= 1'b0;
       retrim_q <= 1'b0;
       retrim_pending_q <= 1'b0;
       pd_q <= 1'b1;
@@ -322,6 +334,7 @@ module dertic_logic (
       seen_q <= seen_d;
       search_set_q <= search_set_d;
       error_q <= error_d;
+      timeout_q <= timeout_d;
       retrim_q <= retrim_s;
       retrim_pending_q <= retrim_pending_d;
       pd_q <= !awake;
