@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // Trim search and run-mode gating of the Dertic pulse generator.
 // At enable the logic wakes the analog macro with a boost and then either runs
 // on a kept trim or finds one by a six-step successive-approximation search on

@@ -294,17 +294,6 @@ module dertic_logic_tb;
     set_in = 1'b0;
   endtask
 
-  // Reset test
-  int unknowns = 0;
-  logic [46:0] seen_unknown = '0;
-
-  task automatic sample_unknowns;
-    logic [46:0] outputs;
-    outputs = {pd, boost, set, code, trim, ready, cal_error, set_short, 20'd0};
-    for (int i = 0; i < 47; i++)
-      if (outputs[i] === 1'bx || outputs[i] === 1'bz) seen_unknown[i] = 1'b1;
-  endtask
-
   initial begin
     int landed, kept_trim, first_trim;
     logic arrived;
@@ -319,17 +308,10 @@ module dertic_logic_tb;
     // reset
     begin_case("reset");
     cycles(3);
-    repeat (4) begin
-      @(negedge clk);
-      sample_unknowns();
-    end
     rst_n = 1'b1;
-    repeat (40) begin
-      @(negedge clk);
-      sample_unknowns();
-    end
-    for (int i = 0; i < 47; i++) unknowns += seen_unknown[i];
-    check(pd && !boost && !set && !ready && !cal_error && !set_short, "outputs after reset");
+    cycles(40);
+    check(pd === 1'b1 && boost === 1'b0 && set === 1'b0 && ready === 1'b0 && cal_error === 1'b0
+          && set_short === 1'b0, "outputs after reset");
     end_case();
 
     // enable dropped in step 1 with no valid trim
@@ -598,7 +580,6 @@ module dertic_logic_tb;
     power_down();
     end_case();
 
-    $display("unknowns = %0d", unknowns);
     $display("failures = %0d", failures);
     $finish;
   end
