@@ -9,7 +9,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 REVIEW_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: all venv tables check unit demo test signoff pending review timing crossed clean
+.PHONY: all venv tables check unit demo test signoff pending review timing crossed clean logic
 
 all: tables check
 
@@ -38,6 +38,10 @@ test: all unit signoff pending
 # edge, width, count and peak scripts of the benches
 unit: venv
 	$(PYTHON) -m pytest -q tests
+
+# trim-search logic: Icarus testbench and reset test
+logic:
+	tb/run_logic.sh
 
 signoff:
 	@status=0; for config in $(RUNS); do $(SIGNOFF) run $$config -j $(CORES) || status=1; done; exit $$status

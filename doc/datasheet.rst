@@ -13,8 +13,9 @@ switch, steering cascodes, comparator and divider) is drawn, and every
 bench that includes it runs on its extracted netlist (capacitance only,
 with each group of Magic's parallel fingers merged into one device). The
 rest is simulated on the schematic. Every figure names the run that
-made it. The trim search logic and the Python model are still to come, and
-the rows that depend on them are listed in ``signoff/pending``.
+made it. The Python model is still to come, and the rows that depend on it
+are listed in ``signoff/pending``. The trim-search logic is described at the
+end of the page.
 
 Operation
 ---------
@@ -153,6 +154,168 @@ bit 9 is selected, 0.3 to 1.2 mV after 300 ns and under 0.12 mV after
 500 ns (probes of vg_hi with Set low, extracted core). A change of bits 6 to
 9 must therefore come at least 500 ns before the next rise of Set. Bits 0 to
 5 may change at any time while Set is low.
+
+Logic
+-----
+
+The logic (``rtl/dertic_logic.sv``, top ``dertic_logic``) drives the macro
+from a 200 MHz clock. At enable it lifts pd, boosts the gate lines and either
+runs on a trim it already holds or finds one with a six-step search on
+code-1 pulses. In run mode set_in reaches set through a gate, so neither of
+its edges moves to the clock, and the code register follows code_in only
+while set_in is low. Every output is registered except set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - 200 MHz clock, asynchronous reset (low)
+   * - enable
+     - in
+     - wake the macro, then calibrate unless a valid trim is kept
+   * - keep_trim
+     - in
+     - skip the search at enable when a valid trim is held
+   * - retrim
+     - in
+     - rising edge in run mode repeats the last two search steps
+   * - set_in, code_in[9:0]
+     - in
+     - trigger and width code
+   * - trim_in[5:0], trim_load
+     - in
+     - direct trim load for bring-up, in any mode, power-down included
+   * - pulse_in
+     - in
+     - the macro's pulse, synchronised on both clock edges before counting
+   * - pd, boost, set, code[9:0], trim[5:0]
+     - out
+     - to the macro
+   * - ready
+     - out
+     - awake, trim valid, and Set may rise
+   * - cal_error
+     - out
+     - the last search timed out or landed on trim 0 or 63
+   * - set_short
+     - out
+     - a Set low time under 35 ns was seen in run mode
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - pd
+     - set
+     - code
+     - Leaves when
+   * - off
+     - 1
+     - 0
+     - held
+     - enable rises
+   * - wake
+     - 0
+     - 0
+     - held
+     - 300 ns after pd falls, to run if keep_trim is high and a trim is held, else to calibrate
+   * - calibrate
+     - 0
+     - from the search
+     - 1
+     - six search steps (two for retrim), a timeout, or enable falling
+   * - run
+     - 0
+     - set_in AND ready, through the latch
+     - code_in while set_in is low
+     - enable falls, or retrim rises
+
+Enable falling in any mode powers the macro down at once and puts the held
+trim back on the trim lines, so a search cut short leaves the last valid
+trim (or none, after reset).
+
+Search
+~~~~~~
+
+Each step loads a trial trim (the bits kept so far plus the step's bit,
+MSB first) one cycle after Set has fallen. Every trim change raises boost
+for 150 ns, and Set rises 500 ns after the change. The counter adds the
+synchronised pulse's samples on both clock edges, so one count is 2.5 ns.
+Set falls four cycles after the synchroniser sees the pulse fall, or after
+150 cycles at most. A count of 200 or more keeps the trial bit, since the
+pulse was at least 500 ns long and needs more current. This is the same
+arithmetic as ``benches/search.ctl``, and the testbench checks each step
+against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Cycles
+     - Time
+   * - boost at wake
+     - 50
+     - 250 ns
+   * - wake to ready (trim kept) or to the first trial
+     - 60
+     - 300 ns
+   * - boost after a trim change
+     - 30
+     - 150 ns
+   * - trim change to Set rising
+     - 100
+     - 500 ns
+   * - Set high, at most
+     - 150
+     - 750 ns
+   * - pulse fall seen to Set falling
+     - 4
+     - 20 ns
+
+A step that reaches 150 cycles ends the search. So does a search that lands
+on trim 0 or 63, where the target was never bracketed. Either raises
+cal_error and keeps the trim held before the search, and the logic goes on
+to run with it, or waits awake with ready low when none is held. cal_error
+clears at the next search. From enable to ready a search takes 6.4 to 7.3 us
+in the testbench, against 8 us.
+
+Note that keeping the bit at a count of 200 does not centre the result. The
+search lands on the highest trim whose pulse still counts 200, so the
+landed code-1 width is up to one trim step long (about 0.85%, or 4.4 ns)
+rather than within half a step. With the count's own 2.5 ns it stays within
+the plan's 0.9% for the search.
+
+Run mode
+~~~~~~~~
+
+Set is set_in AND ready_gate, where ready_gate is a latch that passes ready
+only while set_in is low. A set_in that is high while ready rises (for
+example, held through calibration) therefore gives no pulse until its next
+rising edge. Code 0 gives no pulse, because the gate also needs a nonzero
+code register. The code register loads code_in on every clock while the
+synchronised set_in is low, which stops it at most 10 ns after set_in rises.
+code_in must be stable from 20 ns before to 20 ns after set_in rises.
+
+We keep to the rule on bits 6 to 9 by holding ready low for 500 ns after
+any change of code bits 6 to 9 (and after any trim change). Because ready
+reaches the gate while set_in is low, a rise of set_in inside that window
+gives no pulse at all rather than a short one, and the host sees ready low.
+A host that changes bits 6 to 9 should wait for ready before the next Set.
+Changes of bits 0 to 5 leave ready high.
+
+set_short counts the low samples of set_in on both clock edges between a
+fall and the next rise in run mode. It is raised below 14 samples, so a low
+time of 35 ns or more never raises it and one under 32.5 ns always does.
+Set itself is not stretched. set_short stays high until the next wake.
+
+The testbench (``tb/dertic_logic_tb.sv``) stands the macro in with a width
+table, W1(trim)/code plus 0.4 ns, read from ``tests/cases/logic_w1_*.txt``,
+and the reset test (``tb/dertic_logic_reset_tb.sv``) counts outputs that
+are unknown after reset. ``make logic`` runs both.
 
 Results
 -------

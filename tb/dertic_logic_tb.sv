@@ -210,6 +210,14 @@ module dertic_logic_tb;
   end
 
   // Waits
+  // A wait that runs out counts as a failure, and the case goes on.
+  task automatic wait_set(input logic level, input longint limit_ps, input string message);
+    longint start;
+    start = $time;
+    while (set !== level && $time - start < limit_ps) #100;
+    check(set === level, message);
+  endtask
+
   task automatic cycles(input int n);
     repeat (n) @(posedge clk);
   endtask
@@ -318,7 +326,7 @@ module dertic_logic_tb;
     begin_case("drop_step1_no_trim");
     table_index = TYPICAL;
     enable = 1'b1;
-    @(posedge set);
+    wait_set(1'b1, 10000000, "Set never rose");
     #200000;
     power_down();
     check(trim == 0, $sformatf("trim %0d after the drop, none held", trim));
@@ -397,9 +405,10 @@ module dertic_logic_tb;
     check(!set, "Set rose 200 ns after a change of bit 6");
     #100000;
     set_in = 1'b0;
-    @(posedge ready);
-    check($time - t0 >= 500000 && $time - t0 <= 515000,
-          $sformatf("ready returned %0d ns after the change", ($time - t0) / 1000));
+    wait_ready(1000000, arrived);
+    check(arrived, "ready never returned");
+    check(ready_rise_t - t0 >= 500000 && ready_rise_t - t0 <= 515000,
+          $sformatf("ready returned %0d ns after the change", (ready_rise_t - t0) / 1000));
     #20000;
     set_in = 1'b1;
     #1;
@@ -448,9 +457,9 @@ module dertic_logic_tb;
       keep_trim = 1'b0;
       expected_trial = -1;
       enable = 1'b1;
-      @(posedge set);
+      wait_set(1'b1, 10000000, "Set never rose");
       if (step == 2) begin
-        @(negedge set);
+        wait_set(1'b0, 10000000, "Set never fell");
         #100000;
       end else begin
         #200000;
@@ -537,9 +546,9 @@ module dertic_logic_tb;
     keep_trim = 1'b0;
     expected_trial = -1;
     enable = 1'b1;
-    @(posedge set);
+    wait_set(1'b1, 10000000, "Set never rose");
     start = $time;
-    @(negedge set);
+    wait_set(1'b0, 10000000, "Set never fell");
     check($time - start == SET_MAX, $sformatf("Set high %0d ps at a timeout", $time - start));
     cycles(2);
     check(cal_error, "no cal_error after a timeout");
@@ -586,8 +595,10 @@ module dertic_logic_tb;
 
   // Watchdog
   initial begin
-    #200ms;
-    $fatal(1, "watchdog at %0t ps in case %s", $time, case_name);
+    #5ms;
+    check(1'b0, "watchdog");
+    $display("failures = %0d", failures);
+    $finish;
   end
 
 endmodule
