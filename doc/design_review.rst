@@ -59,8 +59,9 @@ in ``doc/review_runs.rst``.
      - No held charge: every line is pulled to a rail in power-down and
        driven afresh with the boost at every wake.
      - ``wake`` at every corner, starting the power-down from its DC state.
-       The logic cases (enable dropped in search steps 1 and 2, trim_load
-       in power-down) come with the logic.
+       Logic-bench cases ``drop_step1_kept_wake``,
+       ``drop_step2_kept_wake``, ``drop_step1_no_trim`` and
+       ``trim_load_powerdown`` (``make logic``).
    * - 6
      - medium
      - Idle node switches leak the node at ff_hot.
@@ -77,8 +78,9 @@ in ``doc/review_runs.rst``.
        near 0.75%, and a 150-cycle timeout in the search.
      - ``code1`` at the eight crossings in ``review/crossed.toml``, which
        land between trim 5 and 55 on the cascode steering and the
-       extracted core (``doc/crossed_runs.rst``). The model sweep and the logic cases
-       come with the model and the logic.
+       extracted core (``doc/crossed_runs.rst``). Logic-bench cases
+       ``first_trial_600ns``, ``first_trial_640ns`` (neither times out) and
+       ``timeout_keeps_trim``. The model sweep comes with the model.
    * - 8
      - medium
      - The codes budget does not close with an integer search and small
@@ -88,7 +90,11 @@ in ``doc/review_runs.rst``.
        series-parallel pairs (an estimated 0.31% sigma of any code against
        code 1).
      - Row ``codes_1_to_32_mismatch``. The model Monte Carlo comes with the
-       model.
+       model. The logic bench shows that the decision is not centred: the
+       search lands on the highest trim whose pulse counts 200, up to one
+       step long (3.4 and 4.1 ns in its typical and 600 ns cases, where a
+       neighbour is within 1 ns), which is within half a step plus one
+       count but not within half a step (``signoff/pending``).
    * - 9
      - medium
      - Retiming set_in to the clock cuts Set high below the pulse at 10 MHz.
@@ -119,17 +125,16 @@ in ``doc/review_runs.rst``.
      - The logic must pass ready to the Set gate through a latch that is
        transparent only while set_in is low, after the user code has
        loaded.
-     - A logic-bench case with set_in held high through enable, to come
-       with the logic (listed in ``signoff/pending``).
+     - Logic-bench case ``ready_latch``, set_in held high through enable
+       and calibration.
    * - 13
      - medium
      - code_in has a setup time but no hold time, so a change just after
        set_in rises loads a new code during the pulse.
      - code_in must stay stable from 20 ns before to 20 ns after set_in
        rises (port table of the datasheet).
-     - A logic-bench case changing code_in at that limit over several
-       clock phases, to come with the logic (listed in
-       ``signoff/pending``).
+     - Logic-bench case ``code_hold``, code_in changed 20 ns after set_in
+       rises at ten clock phases 0.5 ns apart.
 
 Review of the first cut
 -----------------------
@@ -269,8 +274,9 @@ held.
        before the next rise of Set. Probes of vg_hi with bit 9 selected
        and Set low put the kick at 34 to 46 mV, 0.3 to 1.2 mV after 300 ns
        and under 0.12 mV after 500 ns (ss_cold, tt, ff_hot).
-     - ``code1023`` loads its code 500 ns before Set. The logic-bench case
-       comes with the logic (``signoff/pending``).
+     - ``code1023`` loads its code 500 ns before Set. The logic holds
+       ready low for 500 ns after a change of bits 6 to 9, so an early Set
+       gives no pulse (logic-bench case ``code_change_rule``).
    * - 25
      - medium
      - Bit 0's single 0.3u/0.5u cascode finger has 10 mV of VT sigma, which
