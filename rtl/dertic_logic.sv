@@ -90,7 +90,6 @@ module dertic_logic (
   logic valid_q, valid_d;
   logic [5:0] kept_q, kept_d;
   logic [2:0] bit_q, bit_d;
-  logic full_q, full_d;
   logic [5:0] trim_q, trim_d;
   logic [9:0] code_q, code_d;
   logic code_nonzero_q;
@@ -120,7 +119,6 @@ module dertic_logic (
     valid_d = valid_q;
     kept_d = kept_q;
     bit_d = bit_q;
-    full_d = full_q;
     wake_count_d = wake_count_q == '0 ? '0 : wake_count_q - 1'b1;
     step_count_d = step_count_q;
     release_count_d = release_count_q;
@@ -148,7 +146,6 @@ module dertic_logic (
             mode_d = LOAD;
             kept_d = '0;
             bit_d = 3'd5;
-            full_d = 1'b1;
             error_d = 1'b0;
           end
         end
@@ -222,7 +219,6 @@ module dertic_logic (
           mode_d = LOAD;
           kept_d = valid_trim_q & 6'b111100;
           bit_d = 3'd1;
-          full_d = 1'b0;
           error_d = 1'b0;
           retrim_pending_d = 1'b0;
         end
@@ -297,7 +293,6 @@ module dertic_logic (
       valid_q <= 1'b0;
       kept_q <= '0;
       bit_q <= '0;
-      full_q <= 1'b0;
       trim_q <= '0;
       code_q <= '0;
       code_nonzero_q <= 1'b0;
@@ -323,7 +318,6 @@ module dertic_logic (
       valid_q <= valid_d;
       kept_q <= kept_d;
       bit_q <= bit_d;
-      full_q <= full_d;
       trim_q <= trim_d;
       code_q <= code_d;
       code_nonzero_q <= code_d != '0;
