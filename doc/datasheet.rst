@@ -246,8 +246,8 @@ MSB first) one cycle after Set has fallen. Every trim change raises boost
 for 150 ns, and Set rises 500 ns after the change. The counter adds the
 synchronised pulse's samples on both clock edges, so one count is 2.5 ns.
 Set falls four cycles after the synchroniser sees the pulse fall, or after
-150 cycles at most. A count of 200 or more keeps the trial bit, since the
-pulse was at least 500 ns long and needs more current. This is the same
+150 cycles at most. A count of 199 or more keeps the trial bit, since the
+pulse was then about 500 ns long or longer and needs more current. This is the same
 arithmetic as ``benches/search.ctl``, and the testbench checks each step
 against it.
 
@@ -283,11 +283,12 @@ to run with it, or waits awake with ready low when none is held. cal_error
 clears at the next search. From enable to ready a search takes 6.4 to 7.3 us
 in the testbench, against 8 us.
 
-Note that keeping the bit at a count of 200 does not centre the result. The
-search lands on the highest trim whose pulse still counts 200, so the
-landed code-1 width is up to one trim step long (about 0.85%, or 4.4 ns)
-rather than within half a step. With the count's own 2.5 ns it stays within
-the plan's 0.9% for the search.
+A trial bit is kept while the count reaches 199, not 200. Keeping it at 200
+would land on the highest trim whose pulse still lasts 500 ns, up to one
+trim step (about 4.4 ns) long. At 199 the threshold sits about half a step
+below 500 ns, so the landed code-1 width is centred on 500 ns within half a
+step and one count. In the testbench each search lands on the trim nearest
+500 ns (499.0, 499.7 and 501.0 ns in its three tables).
 
 Run mode
 ~~~~~~~~

@@ -35,8 +35,9 @@ module dertic_logic (
   localparam logic [7:0] SET_MAX = 8'd150;
   localparam logic [2:0] RELEASE = 3'd4;
 
-  // Counts of clock edges, 2.5 ns each
-  localparam logic [8:0] TARGET = 9'd200;
+  // Counts of clock edges, 2.5 ns each. A target of 199 rather than 200
+  // puts the keep threshold half a trim step below 500 ns.
+  localparam logic [8:0] TARGET = 9'd199;
   localparam logic [3:0] SET_LOW_MIN = 4'd14;
 
   typedef enum logic [3:0] {

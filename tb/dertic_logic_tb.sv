@@ -6,6 +6,7 @@ module dertic_logic_tb;
   localparam longint PERIOD = 5000;
   localparam longint PHASE = 1300;
   localparam longint TARGET = 500000;
+  localparam int COUNT_TARGET = 199;
   localparam longint SET_MAX = 150 * PERIOD;
   localparam int TYPICAL = 0, LONG600 = 1, LONG640 = 2, SLOW = 3;
 
@@ -195,7 +196,7 @@ module dertic_logic_tb;
         release_t = PHASE + PERIOD * (floor_div(pulse_fall_t - PHASE + PERIOD - 1, PERIOD) + 2 + 4);
       end
       check($time == release_t, $sformatf("Set fell at %0d ps, expected %0d", $time, release_t));
-      kept = count >= 200 ? trial : trial & ~(1 << step_bit);
+      kept = count >= COUNT_TARGET ? trial : trial & ~(1 << step_bit);
       emulated_timeout = timed_out;
       if (step_bit == 0 || timed_out) begin
         emulated_trim = kept;
