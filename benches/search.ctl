@@ -4,14 +4,14 @@
 * passed since the trim changed, raises Set, counts both edges of
 * the 200 MHz clock while the synchronised pulse is high, and releases Set four
 * cycles after the synchroniser sees the fall (150 cycles at most). A trial bit
-* is kept while the count reaches 200, which centres the result on 500 ns
-* within half a trim step.
+* is kept while the count reaches 199, half a trim step short of the 200 of
+* 500 ns, which centres the result on 500 ns within half a step and a count.
 let clock_period = 5n
 let clock_phase = 1.3n
 let sync_cycles = 2
 let search_settle = 500n
 let boost_time = 150n
-let search_target = 200
+let search_target = 199
 let set_max = 150 * clock_period
 let search_trim = 0
 let search_bit = 5
