@@ -200,7 +200,9 @@ def main():
     code_levels, code_currents = width.code_current(CODE, bits)
     model_width = width.width(capacitance, v_start, levels["vth_v"], code_levels, code_currents,
                               delay_fit, set_offset)
-    transistor_width = transistors["second_width_s"]
+    first_width = transistors["first_width_s"]
+    second_width = transistors["second_width_s"]
+    worst, _ = width.worst_error(model_width, [first_width, second_width])
 
     middle = (vdd + levels["vth_v"]) / 2
     at_middle = {bit: float(np.interp(middle, *bits[bit])) for bit in DAC_BITS}
@@ -209,10 +211,12 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = [
-        ("code8_error_pct", width.error_pct(model_width, transistor_width)),
+        ("code8_error_pct", worst),
         ("model_width_ns", model_width * 1e9),
-        ("transistor_width_ns", transistor_width * 1e9),
-        ("transistor_first_width_ns", transistors["first_width_s"] * 1e9),
+        ("transistor_first_width_ns", first_width * 1e9),
+        ("transistor_second_width_ns", second_width * 1e9),
+        ("code8_error_first_pct", width.error_pct(model_width, first_width)),
+        ("code8_error_second_pct", width.error_pct(model_width, second_width)),
         ("trim", TRIM),
         ("c_node_pf", capacitance * 1e12),
         ("v_start_v", v_start),

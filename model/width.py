@@ -98,6 +98,15 @@ def error_pct(model_width, transistor_width):
     return abs(model_width / transistor_width - 1) * 100
 
 
+def worst_error(model_width, transistor_widths):
+    """Worst error of the model against several transistor pulses, and which pulse it was."""
+    if not transistor_widths:
+        raise ValueError("no transistor width to compare")
+    errors = [error_pct(model_width, each) for each in transistor_widths]
+    index = int(np.argmax(errors))
+    return errors[index], index
+
+
 def worst_ratio_error(bit_currents_at_level):
     """Worst of |I_k / (2^k I_0) - 1| in percent over bits 1 up, and its bit."""
     if 0 not in bit_currents_at_level or len(bit_currents_at_level) < 2:

@@ -97,6 +97,13 @@ def test_error_is_against_the_transistors_and_unsigned():
         width.error_pct(62e-9, 0.0)
 
 
+def test_worst_pulse_in_both_orders():
+    assert width.worst_error(62e-9, [62.5e-9, 63e-9]) == (pytest.approx(100 / 63, rel=1e-9), 1)
+    assert width.worst_error(62e-9, [63e-9, 62.5e-9]) == (pytest.approx(100 / 63, rel=1e-9), 0)
+    with pytest.raises(ValueError):
+        width.worst_error(62e-9, [])
+
+
 def test_worst_ratio_in_both_orders():
     first = {0: 2.0, 1: 4.02, 2: 7.96}
     second = {2: 7.96, 1: 4.02, 0: 2.0}
