@@ -64,11 +64,85 @@ model, so a bias line that is still settling after the wake shows up in it.
 Results
 -------
 
-@RESULTS@
+Every figure below is from one ``signoff sim signoff/dertic.toml model`` run
+at each corner, with the core on its extraction. Each run took 67 to 83 s of
+CPU (two corners at once on a shared machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (ns)
+     - First pulse (ns)
+     - Second pulse (ns)
+     - Error (%)
+     - C_node (pF)
+     - V_start (V)
+     - V_th (V)
+     - I, code 8 (uA)
+     - t_d (ps)
+     - t_set (ps)
+   * - tt
+     - 62.56
+     - 62.66
+     - 62.67
+     - 0.19
+     - 1.289
+     - 1.2056
+     - 0.3978
+     - 16.60
+     - 483
+     - 661
+   * - ss_cold
+     - 64.19
+     - 64.61
+     - 64.58
+     - 0.65
+     - 1.421
+     - 1.0843
+     - 0.3576
+     - 16.02
+     - 622
+     - 924
+   * - ss_hot
+     - 65.07
+     - 65.39
+     - 65.35
+     - 0.49
+     - 1.408
+     - 1.0854
+     - 0.3574
+     - 15.62
+     - 390
+     - 974
+   * - ff_hot
+     - 59.12
+     - 59.21
+     - 59.22
+     - 0.17
+     - 1.174
+     - 1.3258
+     - 0.4379
+     - 17.63
+     - 486
+     - 531
+   * - ff_cold
+     - 59.58
+     - 59.65
+     - 59.66
+     - 0.14
+     - 1.180
+     - 1.3252
+     - 0.4381
+     - 17.59
+     - 542
+     - 482
 
 The planted fault ``bias_boost_gate_open`` ties off the boost copy's gate
 to the bits 0 to 5 line. The DC run does not see it, but the first pulse
-after the wake does.
+after the wake does. Under the fault the model bench gave a code-8 error of
+5.26% at tt, 7.02% at ss_cold, 10.92% at ss_hot, 5.01% at ff_hot and 2.22%
+at ff_cold, against the 1.5% limit.
 
 Jitter from the ``.noise`` figures and the DAC mismatch term are not in
 the model yet.

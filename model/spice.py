@@ -69,8 +69,11 @@ def run(deck_path, work_dir, timeout=1200):
     """Run one deck in batch mode and return what it printed."""
     log_path = os.path.splitext(deck_path)[0] + ".log"
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=work_dir, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path], cwd=work_dir, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck_path}: no end after {timeout} s") from None
     with open(log_path) as log:
         text = log.read()
     if result.returncode != 0:
