@@ -77,6 +77,11 @@ def run_currents(env):
             "CODE_SOURCES": level_sources("code", 10, 0, vdd),
             "SWEEPS": "\n".join(sweeps),
         })
+    # Clear old sweeps first, so a sweep that writes nothing can never pass on stale data.
+    for bit in DAC_BITS:
+        stale = os.path.join(env["dir"], f"bit{bit}.txt")
+        if os.path.exists(stale):
+            os.remove(stale)
     output = spice.run(write_deck(env, "dc_current.sp", text), env["dir"])
     levels = spice.parse_figures(output, ["vth_v", "vc_lo_v", "vc_hi_v", "vbp_v"])
     bits = {bit: spice.read_sweep(os.path.join(env["dir"], f"bit{bit}.txt")) for bit in DAC_BITS}
@@ -95,6 +100,7 @@ def run_timing(env, levels, bits):
     time = 60e-9
     for code in BENCH_CODES:
         current = sum(bench_current[bit] for bit in DAC_BITS if (code >> bit) & 1)
+        # set held 1.6 times a 1.3 pF ramp, plus the fixed delays
         window = 1.6 * 1.3e-12 * vdd * 2 / 3 / current + 30e-9
         for bit in range(10):
             level = vdd if (code >> bit) & 1 else 0.0
