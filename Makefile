@@ -9,7 +9,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 REVIEW_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: all venv tables check unit demo test signoff pending review timing crossed clean
+.PHONY: all venv tables check unit demo test signoff pending review timing crossed flow clean
 
 all: tables check
 
@@ -73,6 +73,10 @@ crossed: extracted
 timing: extracted
 	@mkdir -p build/review
 	@for bench in $(BENCHES); do /usr/bin/time -f "$$bench %e s" $(SIGNOFF) sim signoff/dertic.toml $$bench --corner tt --samples 0 2>&1 | tail -n 1; done | tee build/review/timing.log
+
+# logic through the stock OpenROAD flow, two threads
+flow:
+	python3 flow/flow.py
 
 clean:
 	rm -rf build

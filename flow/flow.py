@@ -16,7 +16,8 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "dertic_logic"
 CORNERS = ("slow", "fast")
 
-VIOLATION = re.compile(r"^violation type:", re.MULTILINE)
+VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
+ROUTER_COUNT = re.compile(r"Number of violations = (\d+)\.")
 SLACK = re.compile(r"^(\w+) (setup|hold)_slack_ns (\S+)$")
 
 
@@ -24,15 +25,25 @@ class ReportError(Exception):
     pass
 
 
-def count_violations(path):
-    """Routing DRC violations in the detailed router's report; an empty report means none."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"no DRC report at {path}")
-    text = path.read_text()
+def count_violations(report, log):
+    """Routing DRC violations of the final route, from the router's report and its log."""
+    report, log = Path(report), Path(log)
+    if not report.is_file():
+        raise ReportError(f"no DRC report at {report}")
+    if not log.is_file():
+        raise ReportError(f"no router log at {log}")
+    text = report.read_text()
     count = len(VIOLATION.findall(text))
     if count == 0 and text.strip():
-        raise ReportError(f"{path} holds text but no violation entries")
+        raise ReportError(f"{report} holds text but no violation entries")
+
+    # The report is empty after a clean route, so the router's own last
+    # count must agree with it before an empty report is taken as zero.
+    counts = ROUTER_COUNT.findall(log.read_text())
+    if not counts:
+        raise ReportError(f"{log} gives no violation count")
+    if int(counts[-1]) != count:
+        raise ReportError(f"{report} lists {count} violations, {log} counts {counts[-1]}")
     return count
 
 
@@ -95,25 +106,28 @@ def run_flow(rtl, work, threads):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=os.environ.get("DERTIC_RTL", "rtl"), help="folder of the logic, from the project root")
-    parser.add_argument("--work", default="build/flow", help="flow work folder, from the project root")
+    default_work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if "SIGNOFF_DIR" in os.environ else "build/flow"
+    parser.add_argument("--work", default=default_work, help="flow work folder, from the project root")
     parser.add_argument("--threads", type=int, default=2)
     parser.add_argument("--report-only", action="store_true", help="parse the reports of the last run")
     args = parser.parse_args()
 
     work = (ROOT / args.work).resolve()
     reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
     start = time.monotonic()
     try:
         if not args.report_only:
             run_flow(rtl_files(ROOT / args.rtl), work, args.threads)
-        violations = count_violations(reports / "5_route_drc.rpt")
+        violations = count_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
         setup, hold = worst_slack(reports / "dertic_slack.rpt")
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"flow took {time.monotonic() - start:.0f} s wall and {usage.ru_utime + usage.ru_stime:.0f} s CPU")
+    if not args.report_only:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"flow took {time.monotonic() - start:.0f} s wall and {usage.ru_utime + usage.ru_stime:.0f} s CPU")
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
