@@ -10,6 +10,10 @@ export SDC_FILE = $(DERTIC_FLOW_DIR)/dertic_logic.sdc
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
+
+# One site of padding halves the detailed router's time here
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(DERTIC_FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(DERTIC_FLOW_DIR)/fastroute.tcl
 
@@ -33,5 +37,4 @@ export PRE_RESIZE_TCL = $(DERTIC_FLOW_DIR)/derate.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(DERTIC_FLOW_DIR)/derate.tcl
 export PRE_CTS_TCL = $(DERTIC_FLOW_DIR)/derate.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(DERTIC_FLOW_DIR)/derate.tcl
-export PRE_DETAIL_ROUTE_TCL = $(DERTIC_FLOW_DIR)/derate.tcl
 export POST_FINAL_REPORT_TCL = $(DERTIC_FLOW_DIR)/slack.tcl

@@ -15,6 +15,10 @@ set_load 0.01 [all_outputs]
 set_input_delay 1.0 -clock clk $inputs
 set_output_delay 1.0 -clock clk [all_outputs]
 
+# set_in reaches set through a gate, which the two delays above leave 3 ns.
+# It also opens the ready latch while low, so that latch has no clock and its
+# data input is not timed.
+
 # These inputs are asynchronous to clk and reach only synchronisers and the
 # reset pins. The input delay still bounds their wires, but a hold or removal
 # check on them means nothing, so it is cut.
