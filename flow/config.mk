@@ -7,15 +7,16 @@ export VERILOG_FILES = $(RTL_FILES)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DERTIC_FLOW_DIR)/dertic_logic.sdc
 
-# Floorplan
+# Floorplan and routing grid
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.60
-
-# One site of padding halves the detailed router's time here
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(DERTIC_FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(DERTIC_FLOW_DIR)/fastroute.tcl
+
+# Placement spread out with one site of padding, which takes a half to two
+# thirds off the detailed router's time
+export PLACE_DENSITY = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Both corners repaired
 export CORNERS = slow fast
