@@ -100,9 +100,9 @@ line is `SIGNOFF PASS` is signed off. Until every row is met, a whole run ends
 | `make test` | builds the sizing tables, runs the tests of the bench measurements, draws the core, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets: `make tables` (gm/ID, gate capacitance and inverter delay
-tables from ngspice, in `build/tables/`), `make unit` (pytest on the edge,
-width, count and peak scripts of the benches, with signals of known shape in
-`tests/cases/`), `make layout` (the drawn core, `build/layout/core.gds`, from
+tables from ngspice, in `build/tables/`), `make unit` (pytest on the
+benches' edge, width, count and peak scripts, the finger merge, the model
+and the flow's report parsing, with cases in `tests/cases/`), `make layout` (the drawn core, `build/layout/core.gds`, from
 `layout/core.py` with the kit's PCells), `make extracted` (Magic's netlist of
 the core through `signoff extract`, and the same with each group of parallel
 fingers merged into one device, which the configurations simulate),
@@ -110,13 +110,20 @@ fingers merged into one device, which the configurations simulate),
 `doc/core_layout.png`), `make review` (block runs for the design review,
 recorded in `doc/review_runs.rst`), `make crossed` (block runs at the
 crossings of the corners, recorded in `doc/crossed_runs.rst`) and
-`make timing` (CPU time of each bench at typical). CI runs `.ci/run`, which
-installs the Python packages into `build/venv` and calls `make test`.
+`make timing` (CPU time of each bench at typical), `make logic` (the
+logic's testbench and reset test in Icarus) and `make flow` (the logic
+through the stock OpenROAD flow for ihp-sg13g2). CI runs `.ci/run`, which
+checks for the tools, installs the Python packages into `build/venv` and
+calls `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
+| `rtl/` | the logic in SystemVerilog (`dertic_logic.sv`: sequencer, Set and code gating, edge counter and trim search) |
+| `tb/` | the logic's self-checking testbench and reset test in Icarus, and `run_logic.sh`, the `logic` bench |
+| `model/` | the Python model (`width.py`), its ngspice runs (`spice.py`, `decks/`) and the `model` bench (`bench.py`) |
+| `flow/` | the logic's stock OpenROAD flow: `flow.py` (the `flow` bench), its config, SDC and Tcl hooks |
 | `spice/` | one block a file: bias, dac, steer, cascodes, tcap, divider, comparator, pulse_nor, and the levels core and dertic |
 | `layout/` | the drawn core: `core.py` (gdstk, with the kit's PCells made one at a time by `pcells.py`), `merge_fingers.py` (merges the extracted fingers) and `picture.py` |
 | `benches/` | ngspice testbenches, one a row, with the shared fixture and control scripts (`search.ctl` runs the trim search as the logic will) |
@@ -125,4 +132,4 @@ installs the Python packages into `build/venv` and calls `make test`.
 | `review/` | `crossed.toml`, the crossings of the supply, temperature, process and passive corners, run by `make crossed` and not by CI |
 | `tables/` | the decks and the script that generate the sizing tables |
 | `doc/` | datasheet, design-review table, design failures, review and crossing runs, and plots |
-| `tests/` | tests of the bench measurements (`test_measure.py`) and of the finger merge (`test_merge_fingers.py`), their cases in `tests/cases/`, and planted faults (`tests/faults/`) |
+| `tests/` | tests of the bench measurements (`test_measure.py`), the finger merge (`test_merge_fingers.py`), the model (`test_model.py`) and the flow's report parsing (`test_flow_reports.py`), their cases in `tests/cases/`, and planted faults (`tests/faults/`) |
