@@ -815,3 +815,14 @@ out 59.6% short at ff_hot (21.1% at ss_cold), and in the core bench code 128
 tripped with the node at 0.74 V against a threshold of 0.44 V. Codes 33 to
 1022 carry no limit of their own, but the widths above code 64 are far from
 500 ns over the code. This is open, beside ``wake_code64``.
+
+Jitter estimate rose with the power cut
+---------------------------------------
+The stretch row on code-1 jitter (an estimate from .noise) came to
+505.7 ps at ss_hot in the clean-clone run after the six-fold reference and
+the lean steering bit were merged, against 470 ps before, with 383 to
+450 ps at the other corners. Which of the two changes moved it was not
+run apart. The trimmed reference now runs on a sixth of the current on
+three PMOS fingers instead of sixteen, which raises the noise it mirrors
+into every bit, so the reference is the first suspect. The row gates
+nothing and is listed in ``signoff/pending``.
