@@ -548,3 +548,11 @@ not look like the cause. At 1e-15 the code-19 width moved by 0.015%, over the 0.
 that the benches are held to, so the committed tolerances stay. Reltol
 1e-3 with chgtol 1e-14 also stopped with the time step too small, at
 tt, at 5.34 us in the fifth search step (not examined further). The lever left is the number of devices, since every device is loaded at every iteration.
+
+The steering bit was then rebuilt with 14 devices instead of 26 (120
+devices fewer in the generator), which took 24% off ``function`` and
+``code1`` at tt in paired runs (29.5 against 38.7 s and 73.8 against
+97.3 s, old and new netlists side by side on the same machine). The
+clean-clone ``.ci/run`` that followed took 43.5 minutes and 212
+CPU-minutes, with other runs sharing the machine, so that figure is high
+by an amount not measured.
