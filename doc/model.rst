@@ -144,5 +144,86 @@ after the wake does. Under the fault the model bench gave a code-8 error of
 5.26% at tt, 7.02% at ss_cold, 10.92% at ss_hot, 5.01% at ff_hot and 2.22%
 at ff_cold, against the 1.5% limit.
 
+Calibration bench
+-----------------
+
+The command bench ``calibration`` (``model/calibration.py``) runs the
+logic's search on the model at one corner. Its DC run is the model's, with
+bit 0 swept again at 16 trims over 9 node levels each. At each level we fit
+the trim's ratio form, (n_0 + sum n_k b_k) / (1 - sum d_k b_k) over the trim
+bits b_k, to 14 of those trims (0, the six single bits, 63 and the six with
+one bit clear), which gives the bit-0 current at every trim from 0 to 63.
+Trims 21 and 42 are left out of the fit as its check (``trim_fit_check_pct``),
+and the bench fails above 0.2%. Each op costs about 2 s of CPU because the
+trim change sends it into gmin stepping, so the fit takes a quarter of the
+CPU of 64 sweeps. The timing run and its terms (C_node, V_start, t_d and
+t_set) are the model's own at trim 32, so t_d at code 1 is carried out from
+the fit over codes 4 to 16.
+
+The code-1 widths go in ``w1_model.txt`` (one trim a line, in ps), and
+``tb/dertic_calibration_tb.sv`` runs ``rtl/dertic_logic.sv`` on them in
+Icarus from the rise of enable to the rise of ready. The testbench checks
+six search pulses, no cal_error, and that the landed trim and the next one
+bracket the keep threshold of 199 clock edges. ``error_pct`` is the model's
+width at the landed trim against 500 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - done (us)
+     - Trim
+     - Width (ns)
+     - Error (%)
+     - Nearest trim
+     - Fit check (%)
+     - CPU (s)
+   * - tt
+     - 6.445
+     - 33
+     - 498.94
+     - 0.21
+     - 33
+     - 0.009
+     - 59
+   * - ss_cold
+     - 6.990
+     - 36
+     - 500.30
+     - 0.06
+     - 36
+     - 0.012
+     - 96
+   * - ss_hot
+     - 6.535
+     - 39
+     - 499.23
+     - 0.15
+     - 39
+     - 0.009
+     - 79
+   * - ff_hot
+     - 7.035
+     - 26
+     - 497.56
+     - 0.49
+     - 25
+     - 0.010
+     - 81
+   * - ff_cold
+     - 7.045
+     - 26
+     - 498.87
+     - 0.23
+     - 26
+     - 0.008
+     - 70
+
+The CPU is the whole ``signoff sim`` run at that corner, two corners at once.
+The time to ready is 0.5 us longer where the last trial bit is dropped,
+because the trim then changes once more and the logic waits out its settling.
+At ff_hot the search lands one trim above the nearest, because trim 26 at
+497.56 ns still counts 199 edges.
+
 Jitter from the ``.noise`` figures and the DAC mismatch term are not in
 the model yet.

@@ -1,5 +1,6 @@
 """Command bench: the model's code-8 width against the transistors' at one corner."""
 
+import math
 import os
 import resource
 import sys
@@ -56,19 +57,32 @@ def level_sources(prefix, count, value, vdd):
                      for bit in range(count))
 
 
-# bit currents against the node level
-def run_currents(env):
+def trim_alters(value, vdd):
+    return [f"alter vtrim{bit} dc = {vdd if (value >> bit) & 1 else 0}" for bit in range(6)]
+
+
+# bit currents against the node level, and bit 0 at each of the given trims
+def run_currents(env, trims=(), trim_points=9):
     vdd = env["vdd"]
     low = round(0.3 * vdd, 3)
+    sweep = f"dc vnode {low} {vdd + 0.02} {SWEEP_STEP}"
+    # The current moves smoothly over the node, so a few levels a trim will do.
+    trim_step = math.floor((vdd + 0.02 - low) / (trim_points - 1) * 1e4) / 1e4
+    trim_sweep = f"dc vnode {low} {vdd + 0.02} {trim_step}"
     sweeps = []
     for bit in DAC_BITS:
         sweeps += [
             f"alter vcode{bit} dc = {vdd}",
-            f"dc vnode {low} {vdd + 0.02} {SWEEP_STEP}",
+            sweep,
             "let node_current = -i(vnode)",
             f"wrdata bit{bit}.txt node_current",
             f"alter vcode{bit} dc = 0",
         ]
+    if trims:
+        sweeps.append(f"alter vcode0 dc = {vdd}")
+    for trim in trims:
+        sweeps += trim_alters(trim, vdd)
+        sweeps += [trim_sweep, "let node_current = -i(vnode)", f"wrdata trim{trim}.txt node_current"]
     with open(os.path.join(DECKS, "dc_current.sp")) as template:
         text = spice.fill(template.read(), {
             "HEADER": env["header"],
@@ -78,14 +92,17 @@ def run_currents(env):
             "SWEEPS": "\n".join(sweeps),
         })
     # Clear old sweeps first, so a sweep that writes nothing can never pass on stale data.
-    for bit in DAC_BITS:
-        stale = os.path.join(env["dir"], f"bit{bit}.txt")
+    names = [f"bit{bit}.txt" for bit in DAC_BITS] + [f"trim{trim}.txt" for trim in trims]
+    for name in names:
+        stale = os.path.join(env["dir"], name)
         if os.path.exists(stale):
             os.remove(stale)
     output = spice.run(write_deck(env, "dc_current.sp", text), env["dir"])
     levels = spice.parse_figures(output, ["vth_v", "vc_lo_v", "vc_hi_v", "vbp_v"])
     bits = {bit: spice.read_sweep(os.path.join(env["dir"], f"bit{bit}.txt")) for bit in DAC_BITS}
-    return levels, bits
+    bit0 = {trim: spice.read_sweep(os.path.join(env["dir"], f"trim{trim}.txt"), trim_points)
+            for trim in trims}
+    return levels, bits, bit0
 
 
 # node, comparator and set path under bench currents
@@ -187,25 +204,45 @@ def run_generator(env):
     return spice.parse_figures(output, ["first_width_s", "second_width_s"])
 
 
+# model terms from the bench pulses
+def fit_terms(vdd, pulses):
+    capacitance = float(np.mean([pulse["capacitance"] for pulse in pulses]))
+    steer_delay, kick = width.fit_start([pulse["current"] for pulse in pulses], capacitance,
+                                        [pulse["start_delay"] for pulse in pulses])
+    set_offset = float(np.mean([pulse["rise_delay"] for pulse in pulses])) - steer_delay
+    delay_fit = width.fit_delay([pulse["slope"] for pulse in pulses],
+                                [pulse["comparator_delay"] for pulse in pulses])
+    return {
+        "capacitance": capacitance,
+        "v_start": vdd + kick,
+        "steer_delay": steer_delay,
+        "set_offset": set_offset,
+        "delay_fit": delay_fit,
+    }
+
+
+def terms_width(terms, v_th, levels, currents):
+    return width.width(terms["capacitance"], terms["v_start"], v_th, levels, currents,
+                       terms["delay_fit"], terms["set_offset"])
+
+
 def main():
     env = environment()
     write_spiceinit(env["dir"])
 
-    levels, bits = run_currents(env)
+    levels, bits, _ = run_currents(env)
     pulses = run_timing(env, levels, bits)
     transistors = run_generator(env)
 
     vdd = env["vdd"]
-    capacitance = float(np.mean([pulse["capacitance"] for pulse in pulses]))
-    steer_delay, kick = width.fit_start([pulse["current"] for pulse in pulses], capacitance,
-                                        [pulse["start_delay"] for pulse in pulses])
-    v_start = vdd + kick
-    set_offset = float(np.mean([pulse["rise_delay"] for pulse in pulses])) - steer_delay
-    delay_fit = width.fit_delay([pulse["slope"] for pulse in pulses],
-                                [pulse["comparator_delay"] for pulse in pulses])
+    terms = fit_terms(vdd, pulses)
+    capacitance = terms["capacitance"]
+    v_start = terms["v_start"]
+    steer_delay = terms["steer_delay"]
+    set_offset = terms["set_offset"]
+    delay_fit = terms["delay_fit"]
     code_levels, code_currents = width.code_current(CODE, bits)
-    model_width = width.width(capacitance, v_start, levels["vth_v"], code_levels, code_currents,
-                              delay_fit, set_offset)
+    model_width = terms_width(terms, levels["vth_v"], code_levels, code_currents)
     first_width = transistors["first_width_s"]
     second_width = transistors["second_width_s"]
     worst, _ = width.worst_error(model_width, [first_width, second_width])

@@ -116,3 +116,30 @@ def worst_ratio_error(bit_currents_at_level):
               for bit, current in bit_currents_at_level.items() if bit > 0}
     bit = max(errors, key=errors.get)
     return errors[bit], bit
+
+
+def trim_bits(trims):
+    return np.array([[(trim >> bit) & 1 for bit in range(6)] for trim in trims], dtype=float)
+
+
+def fit_trim(trims, currents):
+    """Least squares of I(trim) = (n_0 + sum n_k b_k) / (1 - sum d_k b_k) over the trim bits b_k.
+
+    The trim legs sit in both terms of the bias ratio, so each bit has its own
+    weight above and below the line. The fit is linear once multiplied out.
+    """
+    trims = list(trims)
+    currents = np.asarray(currents, dtype=float)
+    if len(trims) != currents.size or len(set(trims)) < 13:
+        raise ValueError("the trim fit needs 13 or more distinct trims, each with its current")
+    if np.any(currents <= 0) or not np.all(np.isfinite(currents)):
+        raise ValueError("the trim fit needs positive currents")
+    bits = trim_bits(trims)
+    design = np.column_stack([np.ones(len(trims)), bits, currents[:, None] * bits])
+    coefficients, *_ = np.linalg.lstsq(design, currents, rcond=None)
+    return coefficients
+
+
+def trim_current(coefficients, trims):
+    bits = trim_bits(trims)
+    return (coefficients[0] + bits @ coefficients[1:7]) / (1 - bits @ coefficients[7:13])

@@ -6,7 +6,7 @@ out=${SIGNOFF_DIR:-build/logic}
 cases=${LOGIC_CASES:-tests/cases}
 mkdir -p "$out"
 
-iverilog -g2012 -Wall -o "$out/bench.vvp" rtl/dertic_logic.sv tb/dertic_logic_tb.sv
+iverilog -g2012 -Wall -I tb -o "$out/bench.vvp" rtl/dertic_logic.sv tb/dertic_logic_tb.sv
 iverilog -g2012 -Wall -o "$out/reset.vvp" rtl/dertic_logic.sv tb/dertic_logic_reset_tb.sv
 
 vvp -n "$out/bench.vvp" \
