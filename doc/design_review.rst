@@ -85,16 +85,17 @@ in ``doc/review_runs.rst``.
      - medium
      - The codes budget does not close with an integer search and small
        bit-0 devices.
-     - A centred decision (a trial bit is kept while the count reaches 200)
-       and about 5,800 um2 of gate for bits 0 to 5, bits 0 and 1 as
-       series-parallel pairs (an estimated 0.31% sigma of any code against
-       code 1).
-     - Row ``codes_1_to_32_mismatch``. The model Monte Carlo comes with the
-       model. The logic bench shows that the decision is not centred: the
-       search lands on the highest trim whose pulse counts 200, up to one
-       step long (3.4 and 4.1 ns in its typical and 600 ns cases, where a
-       neighbour is within 1 ns), which is within half a step plus one
-       count but not within half a step (``signoff/pending``).
+     - A centred decision and about 5,800 um2 of gate for bits 0 to 5,
+       bits 0 and 1 as series-parallel pairs (an estimated 0.31% sigma of
+       any code against code 1). The logic bench showed that keeping a
+       trial bit at a count of 200 was not centred: it landed on the
+       highest trim whose pulse counts 200, up to one step long (3.4 and
+       4.1 ns in its typical and 600 ns cases). The logic and the benches'
+       search now keep a bit at a count of 199, half a step below, and
+       every logic-bench search lands on the trim nearest 500 ns.
+     - Row ``codes_1_to_32_mismatch``, the landing checks of the logic
+       bench (row ``logic_bench``). The model Monte Carlo is still to come
+       (``signoff/pending``).
    * - 9
      - medium
      - Retiming set_in to the clock cuts Set high below the pulse at 10 MHz.
