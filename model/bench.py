@@ -3,7 +3,6 @@
 import math
 import os
 import resource
-import sys
 
 import numpy as np
 
@@ -283,13 +282,8 @@ def main():
             (f"bench_width_code{code}_ns", pulse["width"] * 1e9),
         ]
     figures.append(("cpu_s", cpu.ru_utime + cpu.ru_stime))
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("model", main)

@@ -4,7 +4,6 @@ import math
 import os
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
@@ -113,13 +112,8 @@ def main():
         ("v_th_v", levels["vth_v"]),
         ("cpu_s", cpu.ru_utime + cpu.ru_stime),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"calibration: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("calibration", main)

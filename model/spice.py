@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -82,3 +83,17 @@ def run(deck_path, work_dir, timeout=1200):
         if re.match(r"^\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line:
             raise SimulationError(f"{deck_path}: {line.strip()}")
     return text
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+def bench_main(name, main):
+    """Run a command bench, turning any simulation or parse failure into exit 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
