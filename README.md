@@ -83,9 +83,13 @@ The project's own rows, in the same run:
 
 The drawn core (`signoff/core.toml`) passes DRC and LVS, and its planted
 fault (`tests/faults/divider_top_stub.patch`, a divider unit's top stub run
-on into the next unit) fails LVS as it should. The planted circuit fault
-(`tests/faults/dac_bit3_units.patch`, bit 3 of the DAC with half its units)
-fails `function_typical` as it should.
+on into the next unit) fails LVS as it should. The other planted faults
+fail their rows as they should: `tests/faults/dac_bit3_units.patch` (bit 3
+of the DAC with half its units) fails `function_typical`,
+`tests/faults/bias_boost_gate_open.patch` (the boost copy's gate tied to
+the line, so the line still settles at the first pulse) fails
+`model_agreement`, and `tests/faults/logic_one_edge.patch` (the counter
+counting one clock edge) fails `logic_bench`.
 
 ## Commands
 
