@@ -27,7 +27,12 @@ abridge_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d boost_d set_d ready
 + [trim5_in trim4_in trim3_in trim2_in trim1_in trim0_in boost_in set_in ready_level error_level] to_macro
 
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-.model logic_shell d_cosim simulation="ivlng" sim_args=["dertic_cosim.vvp"] delay=100p
+* d_cosim learns the logic's outputs only once a step is done, and cuts a
+* step that passed an output change short, which can leave ngspice behind
+* Icarus when the shortened step fails in turn. An output delay above the
+* 2 ns maximum step avoids the cut, and no output of the logic is timed to
+* the clock.
+.model logic_shell d_cosim simulation="ivlng" sim_args=["dertic_cosim.vvp"] delay=2.5n
 .model to_macro dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=0.2n t_fall=0.2n
 
 .control
@@ -98,8 +103,6 @@ let width_ns = pulse_width * 1e9
 let error_pct = abs(width_ns / 500 - 1) * 100
 
 * the logic's two search pulses, after the bench's own
-let step5_width_ns = 0
-let step6_width_ns = 0
 let step = bench_pulses + 1
 meas tran step5_width trig v(pulse) val=$&half rise=$&step targ v(pulse) val=$&half fall=$&step
 let step5_width_ns = step5_width * 1e9

@@ -318,6 +318,14 @@ table, W1(trim)/code plus 0.4 ns, read from ``tests/cases/logic_w1_*.txt``,
 and the reset test (``tb/dertic_logic_reset_tb.sv``) counts outputs that
 are unknown after reset. ``make logic`` runs both.
 
+The cosimulation bench (``benches/cosim.sp``) runs the logic in ngspice's
+d_cosim with Icarus against the whole generator on transistors. After the
+bench's own six-step search, the logic is loaded with the first four bits of
+its trim and given a retrim, so it repeats the last two steps itself and
+drives trim, boost and set through the kit buffers. One code-1 pulse is then
+fired through the logic's Set gate at the trim it lands on, and the bench
+prints that trim beside the bench's own.
+
 Results
 -------
 
