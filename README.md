@@ -46,40 +46,51 @@ committed tree (`make test`: tables, tests, layout, extraction, and
 machine. The core is drawn, and every bench that includes it ran on its
 extracted netlist (capacitance only, with Magic's parallel fingers merged
 into one device each) with the other blocks on the schematic; signoff labels
-such a mixed run "schematic". The whole `.ci/run` took 32.7 minutes wall and
-233 CPU-minutes on 8 cores, against the plan's 120 CPU-minutes (listed as
-`cpu_budget`). Both configurations ended `SIGNOFF OPEN`: every item that
-fails is on `signoff/pending`.
+such a mixed run "schematic". The model's and the calibration rows come from
+the Python model with its parameters simulated at each corner, the logic's
+from Icarus and the flow's from the stock OpenROAD flow. The whole `.ci/run`
+took 57.1 minutes wall and 315 CPU-minutes on 8 cores, with a second CI run
+sharing the machine for most of it, against the plan's 120 CPU-minutes
+(listed as `cpu_budget`). Both configurations ended `SIGNOFF OPEN`: every
+item that fails is on `signoff/pending`. The margin is the distance from the
+worst figure to the limit, negative where the row is missed.
 
-| Row | Limit | Typical (tt) | Worst, at | Status | From |
-|---|---|---|---|---|---|
-| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 0.31% | 0.31%, tt | met | extracted core |
-| function_corners: the same at every corner | at most 3% | 0.31% | 1.27%, ss_cold | met | extracted core |
-| code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 501.2 ns | 502.1 ns, ff_cold | met | extracted core |
-| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 1.21% | 2.63%, ss_cold | met | extracted core |
-| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% |  | 1.70%, tt sample 5 | met | extracted core |
-| code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 1.04 ns | 1.40 ns, ss_cold | met | extracted core |
-| code1023_swing: code-1023 peak | at least 90% | 101.5% | 101.1%, ff_hot | met | extracted core |
-| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.033% | 0.161%, ss_hot | met | extracted core |
-| wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.31% | 0.47%, ff_cold | met | extracted core |
-| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 648.1 uA | 648.1 uA, tt | missed (pending) | extracted core |
-| powerdown_current: power-down at ff_hot | at most 2 uA |  | 1.64 uA, ff_hot | met | extracted core |
-| jitter: code-1 jitter (stretch), estimate from .noise | at most 500 ps | 395 ps | 470 ps, ss_hot | met, gates nothing | schematic |
-| calibration_time, calibration_width, calibration_cosim | 8 us, 2.5%, 2.5% | | | pending (logic and model) | |
-| model_agreement, monotonic (stretch) | 1.5%, no reversal | | | pending (model) | |
-| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | pending (logic) | |
+| Row | Limit | Typical (tt) | Worst, at | Margin | Status | From |
+|---|---|---|---|---|---|---|
+| function_typical: width ratio to code 1, codes 8 and 32, untrimmed | at most 3% | 0.295% | 0.295%, tt | 2.7% | met | extracted core |
+| function_corners: the same at every corner | at most 3% | 0.295% | 1.63%, ss_hot | 1.37% | met | extracted core |
+| code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 500.1 ns | 497.7 ns, ss_cold | 10.25 ns | met | extracted core |
+| codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 0.693% | 1.94%, ss_hot | 1.06% | met | extracted core |
+| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | 0.693% | 1.18%, tt sample 3 | 1.82% | met | extracted core |
+| code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 1.01 ns | 1.31 ns, ss_cold | 0.193 ns | met | extracted core |
+| code1023_swing: code-1023 peak | at least 90% | 101.5% | 101.1%, ff_hot | 11.06% | met | extracted core |
+| code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.0187% | 0.149%, ss_hot | 0.151% | met | extracted core |
+| calibration_time: enable to calibration done, model with the logic | at most 8 us | 6.45 us | 7.04 us, ff_cold | 0.955 us | met | model and logic (Icarus) |
+| calibration_width: code-1 width error after calibration, model with the logic | at most 2.5% | 0.212% | 0.488%, ff_hot | 2.01% | met | model and logic (Icarus) |
+| calibration_cosim: code-1 width error after the final search steps, logic and transistors | at most 2.5% |  |  |  | not built (pending) |  |
+| wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.0384% | 0.379%, ss_cold | 2.12% | met | extracted core |
+| supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 580.9 uA | 580.9 uA, tt | -80.88 uA | missed (pending) | extracted core |
+| powerdown_current: power-down at ff_hot | at most 2 uA |  | 1.32 uA, ff_hot | 0.677 uA | met | extracted core |
+| model_agreement: model against transistors, code-8 width at trim 32 | at most 1.5% | 0.189% | 0.652%, ss_cold | 0.848% | met | model against extracted core |
+| logic_bench: failures of the logic testbench | at most 0 |  | 0, no corner | 0 | met | logic (Icarus) |
+| logic_reset: unknown outputs after reset | at most 0 |  | 0, no corner | 0 | met | logic (Icarus) |
+| flow_routed: routing violations of the logic in the stock flow | at most 0 |  | 0, no corner | 0 | met | stock flow |
+| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns |  | 0.377 ns, no corner | 0.377 ns | met | stock flow |
+| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns |  | 0.0942 ns, no corner | 0.0942 ns | met | stock flow |
+| jitter: code-1 jitter (stretch), estimate from .noise | at most 500 ps | 436.2 ps | 505.7 ps, ss_hot | -5.66 ps | missed, stretch, gates nothing | schematic |
+| monotonic: width reversals over all codes (stretch), model under mismatch | at most 0 |  |  |  | not built (pending) |  |
 
 The project's own rows, in the same run:
 
-| Row | Limit | Typical (tt) | Worst, at | Status | From |
-|---|---|---|---|---|---|
-| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 242 ns | 279 ns, ss_hot | met | schematic |
-| idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.009% | 0.080%, ff_hot | met | schematic |
-| output_low_after_pulse: output peak after each pulse up to the next rise of Set | at most 10% | 0.008% | 0.011%, ff_cold | met | extracted core |
-| steer_flat: bit current over the node sweep, bits 0, 5 and 9 | at most 0.1% | 1.83% | 3.77%, ss_hot | missed (pending) | schematic |
-| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | 12.7% | 13.3%, ff_hot | missed (pending) | extracted core |
-| wake_code1023: first code-1023 pulse 300 ns after wake | 0.3 to 1.5 ns | 1.04 ns | 1.44 ns, ss_cold | met | extracted core |
-| core_net_delay_c32 (`signoff/core.toml`): comparator delay at 32 LSB less a 32nd of that at 1 LSB | -95 to 95 ps | 97 ps | 125 ps, ff_cold (-48 ps at ss_hot) | missed (pending) | extracted core |
+| Row | Limit | Typical (tt) | Worst, at | Margin | Status | From |
+|---|---|---|---|---|---|---|
+| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 206.5 ns | 274.7 ns, ss_hot | 225.3 ns | met | schematic |
+| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | 13.9% | 13.9%, tt | -10.9% | missed (pending) | extracted core |
+| wake_code1023: first code-1023 pulse 300 ns after wake | 0.3 to 1.5 ns | 1.01 ns | 1.33 ns, ss_cold | 0.168 ns | met | extracted core |
+| idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.00871% | 0.0758%, ff_hot | 0.0242% | met | schematic |
+| output_low_after_pulse: output peak after each pulse up to the next rise of Set | at most 10% | 0.0114% | 0.0142%, ff_cold | 9.99% | met | extracted core |
+| steer_flat: bit current over the node sweep, bits 0, 5 and 9 | at most 0.1% | 1.84% | 3.76%, ss_hot | -3.66% | missed (pending) | schematic |
+| core_net_delay_c32 (`signoff/core.toml`): comparator delay at 32 LSB less a 32nd of that at 1 LSB | -95 to 95 ps | 97 ps | 125 ps, ff_cold (-48 ps at ss_hot) | -30 ps | missed (pending) | extracted core |
 
 The drawn core (`signoff/core.toml`) passes DRC and LVS, and its planted
 fault (`tests/faults/divider_top_stub.patch`, a divider unit's top stub run
