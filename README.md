@@ -48,9 +48,10 @@ extracted netlist (capacitance only, with Magic's parallel fingers merged
 into one device each) with the other blocks on the schematic; signoff labels
 such a mixed run "schematic". The model's and the calibration rows come from
 the Python model with its parameters simulated at each corner, the logic's
-from Icarus and the flow's from the stock OpenROAD flow. The whole `.ci/run`
-took 57.1 minutes wall and 315 CPU-minutes on 8 cores, with a second CI run
-sharing the machine for most of it, against the plan's 120 CPU-minutes
+from Icarus, the cosimulation row from the logic in d_cosim with the
+generator on transistors, and the flow's from the stock OpenROAD flow. The whole `.ci/run`
+took 43.8 minutes wall and 262 CPU-minutes on 8 cores, with another CI run
+sharing the machine for its first 20 minutes, against the plan's 120 CPU-minutes
 (listed as `cpu_budget`). Both configurations ended `SIGNOFF OPEN`: every
 item that fails is on `signoff/pending`. The margin is the distance from the
 worst figure to the limit, negative where the row is missed.
@@ -67,7 +68,7 @@ worst figure to the limit, negative where the row is missed.
 | code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.0187% | 0.149%, ss_hot | 0.151% | met | extracted core |
 | calibration_time: enable to calibration done, model with the logic | at most 8 us | 6.45 us | 7.04 us, ff_cold | 0.955 us | met | model and logic (Icarus) |
 | calibration_width: code-1 width error after calibration, model with the logic | at most 2.5% | 0.212% | 0.488%, ff_hot | 2.01% | met | model and logic (Icarus) |
-| calibration_cosim: code-1 width error after the final search steps, logic and transistors | at most 2.5% |  |  |  | not built (pending) |  |
+| calibration_cosim: code-1 width error after the final search steps, logic and transistors | at most 2.5% | 0.0222% | 0.451%, ss_cold | 2.05% | met | logic (d_cosim) and extracted core |
 | wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.0384% | 0.379%, ss_cold | 2.12% | met | extracted core |
 | supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 580.9 uA | 580.9 uA, tt | -80.88 uA | missed (pending) | extracted core |
 | powerdown_current: power-down at ff_hot | at most 2 uA |  | 1.32 uA, ff_hot | 0.677 uA | met | extracted core |
