@@ -36,17 +36,22 @@ def ramp_time(capacitance, v_start, v_th, levels, currents):
     return capacitance * seconds_per_coulomb
 
 
+def fit_reciprocal(xs, ys, scale, name, quantity):
+    """Least squares of y = a + b scale / x over distinct positive x, giving a and b."""
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    if xs.size < 2 or xs.size != ys.size:
+        raise ValueError(f"the {name} fit needs two or more {quantity}s, each with its delay")
+    if np.any(xs <= 0) or np.unique(xs).size < 2:
+        raise ValueError(f"the {name} fit needs distinct positive {quantity}s")
+    design = np.column_stack([np.ones_like(xs), scale / xs])
+    (offset, gain), *_ = np.linalg.lstsq(design, ys, rcond=None)
+    return offset, gain
+
+
 def fit_delay(slopes, delays):
     """Least squares of t_d = fixed + overdrive / slope, slopes in V/s."""
-    slopes = np.asarray(slopes, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if slopes.size < 2 or slopes.size != delays.size:
-        raise ValueError("the delay fit needs two or more slopes, each with its delay")
-    if np.any(slopes <= 0) or np.unique(slopes).size < 2:
-        raise ValueError("the delay fit needs distinct positive slopes")
-    design = np.column_stack([np.ones_like(slopes), 1.0 / slopes])
-    (fixed, overdrive), *_ = np.linalg.lstsq(design, delays, rcond=None)
-    return fixed, overdrive
+    return fit_reciprocal(slopes, delays, 1.0, "delay", "slope")
 
 
 def node_timing(current, upper_level, v_th, v_supply, t_set_edge, t_upper, t_cross, t_rise,
@@ -74,15 +79,7 @@ def node_timing(current, upper_level, v_th, v_supply, t_set_edge, t_upper, t_cro
 
 def fit_start(currents, capacitance, start_delays):
     """Least squares of start_delay = t_steer + C_node kick / I: the steering delay and the kick in V."""
-    currents = np.asarray(currents, dtype=float)
-    start_delays = np.asarray(start_delays, dtype=float)
-    if currents.size < 2 or currents.size != start_delays.size:
-        raise ValueError("the start fit needs two or more currents, each with its delay")
-    if np.any(currents <= 0) or np.unique(currents).size < 2:
-        raise ValueError("the start fit needs distinct positive currents")
-    design = np.column_stack([np.ones_like(currents), capacitance / currents])
-    (steer_delay, kick), *_ = np.linalg.lstsq(design, start_delays, rcond=None)
-    return steer_delay, kick
+    return fit_reciprocal(currents, start_delays, capacitance, "start", "current")
 
 
 def width(capacitance, v_start, v_th, levels, currents, delay_fit, set_offset):
