@@ -826,3 +826,20 @@ run apart. The trimmed reference now runs on a sixth of the current on
 three PMOS fingers instead of sixteen, which raises the noise it mirrors
 into every bit, so the reference is the first suspect. The row gates
 nothing and is listed in ``signoff/pending``.
+
+Search decision landed long
+---------------------------
+The logic's testbench showed that keeping a trial bit while the count
+reaches 200 lands on the highest trim whose pulse still lasts 500 ns, so
+the landed code-1 width was up to one trim step long (503.4 ns against
+499.0 ns at the next trim in its typical table). The logic and the
+benches' search now keep a bit at a count of 199, half a step below, and
+each testbench search lands on the trim nearest 500 ns.
+
+Time reversal in the cosimulation
+---------------------------------
+With the logic's outputs delayed by 1 ps or 100 ps in d_cosim, ngspice
+stopped with a time-reversal error in Icarus's shim around each trim
+change, because it cut a step short after Icarus had moved on. An output
+delay of 2.5 ns, above the 2 ns maximum step, ended it. No output of the
+logic is timed to the clock, so the count is unchanged.
