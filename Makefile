@@ -67,7 +67,7 @@ review: extracted
 # block runs at the crossings of the supply, temperature, process and
 # passive corners, with codes 1 to 32 after the search, recorded in
 # doc/crossed_runs.rst
-CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load function code1 codes
+CROSSED := steer_sweep steer_leak bias_trim comparator_delay nor_load function code1 codes code1023
 
 crossed: extracted
 	@mkdir -p build

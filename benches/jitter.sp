@@ -24,7 +24,7 @@ vhigh high_in 0 dc {vdd}
 xblow low low_in dvdd 0 sg13g2_buf_2
 xbhigh high high_in dvdd 0 sg13g2_buf_2
 
-xbias iref low low low low low low low high vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
+xbias iref low low low low low low low high high vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
 xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 0 0 0 0 0 dac
 xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
 + vc_lo 0 0 0 0 0 0 0 0 0 0 vc_lo vc_lo vc_lo vc_lo vc_lo 0 0 0 0 d0 avdd 0 cascodes

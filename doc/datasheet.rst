@@ -54,7 +54,12 @@ on, so its source wire floats up and its node cascode is cut off hard. The
 drivers of bits 6 to 9 are built from 8 um fingers, their pull-ups sit in a
 well on vc_hi, and their logic runs from a supply header that opens in
 power-down, which keeps the power-down current low without slowing code
-1023. The comparator couples the node into its mirror through the lead capacitor,
+1023. Each pulse of those bits takes about 0.8 pC of cascode gate charge
+from vc_hi, so while any of them is selected a second self-cascode with a
+seven-fold feed (28 LSB) joins the line and puts that charge back within a
+Set low time. The line keeps its level, and code 1023 keeps its width
+through trains at 10 MHz and at the 35 ns minimum Set low. Below code 64 the
+second feed is off and costs no current. The comparator couples the node into its mirror through the lead capacitor,
 which makes it decide a fixed time ahead of the crossing on any steady
 ramp. Five inverters on the set path of the output NOR delay the rising
 edge of the pulse by the start-up time of the steering, so the remaining

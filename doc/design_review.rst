@@ -240,22 +240,10 @@ held.
      - Covered by
    * - 22
      - high
-     - vc_hi collapses when bits 6 to 9 switch at 10 MHz. Every pulse takes
-       the gate charge of the node cascode at Set and of the dump cascode
-       at stop from the line. With a 1-LSB feed, code 1023 at tt took
-       vc_hi from 671 to 164 mV over ten pulses and the third pulse was
-       about 2.1 ns wide, and bit 6 fell 7.5% over ten code-64 pulses.
-     - Partly. The line is now a self-cascode on a 4-LSB feed, the bits 6
-       to 9 cascodes were halved and their drivers with them. A feed that
-       covers code 1023 at 10 MHz (about 26 uA) does not fit the supply
-       budget. Open: ``repeat_hi`` at ff_hot (ten code-64 pulses, then ten
-       code-1023 pulses at 10 MHz, trim 32, extracted core) takes vc_hi
-       from 774 to 364 mV, with code 64 spreading 4.8% and code 1023
-       274 ps (0.91 ns on average). That run took a 5 ns step. At tt and
-       a 2 ns step, with the six-fold reference and the 26-device steering
-       bit, the line runs from 781 to 410 mV, code 64 spreads 3.02% and
-       code 1023 390 ps.
-     - ``repeat_hi`` (``make review``, not a row).
+     - Code 1023 at 10 MHz widened pulse by pulse, to 1.93 ns at ss_cold,
+       as each pulse drew 0.8 pC from vc_hi.
+     - A seven-fold feed joins vc_hi while bits 6 to 9 are selected.
+     - ``code1023`` trains, every corner.
    * - 23
      - high
      - At ff_hot the NMOS helpers of the idle drivers leaked 1.66 uA of the

@@ -843,3 +843,28 @@ stopped with a time-reversal error in Icarus's shim around each trim
 change, because it cut a step short after Icarus had moved on. An output
 delay of 2.5 ns, above the 2 ns maximum step, ended it. No output of the
 logic is timed to the clock, so the count is unchanged.
+
+Code 1023 widened through a train at 10 MHz
+-------------------------------------------
+Every code-1023 pulse takes about 0.8 pC from vc_hi, the charge of the bits
+6 to 9 node cascode gates at Set and of their dump cascode gates at stop.
+The line's 4-LSB self-cascode puts back about 7 uA, less than the 8 uA that
+10 MHz asks, so vc_hi walked down a train and took the sources of bits 6 to
+9 toward triode. The ``code1023`` bench fired one pulse after its search,
+which hid it.
+
+The bench now fires 20 more pulses at 10 MHz (Set 50 ns high) and 20 at the
+35 ns minimum Set low (15 ns high), and prints the narrowest and the widest.
+On the circuit before the repair it gave no figure at ss_cold (extracted
+core, search at trim 36). Nineteen of the twenty Set rises of the second
+train gave no pulse that rose and fell inside Set. An exploration deck at
+ss_cold and trim 36 showed the 10 MHz pulses growing from 1.31 to 1.93 ns.
+
+vc_hi now has a second self-cascode, seven copies of the first on a 28-LSB
+feed from vp_h at the same density, so the line's level is unchanged. It is
+switched in by ``hi_idle`` from the steering block while any of bits 6 to 9
+is selected, so code 8 and the supply row do not carry its 28 LSB (about
+50 uA at trim 32), and the 500 ns hold after a change of bits 6 to 9 covers
+its settling. With it the bench gave 1.002 to 1.008 ns at tt and 1.302 to
+1.310 ns at ss_cold, with every pulse present, and the exploration deck at
+ss_cold showed vc_hi resting at 863 mV and dipping to 697 mV at a pulse edge.

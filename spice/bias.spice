@@ -1,6 +1,6 @@
 * Dertic bias: reference mirror, trim, DAC gate and cascode lines, comparator bias
 
-.subckt bias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd avss
+.subckt bias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 hi_idle vg_lo vc_lo vg_hi vc_hi vbp avdd avss
 
 * control inverters
 xpdn pd_b pd avss avss sg13_lv_nmos w=0.5u l=0.13u
@@ -212,6 +212,22 @@ xdh xd_hi vg_hi avss avss sg13_lv_nmos w=6.1u l=2u
 xfch vc_hi vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=4
 xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=0.15u l=0.5u
 xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=1.5u l=4.3u
+
+* Strong half of the vc_hi line, on while any of bits 6 to 9 is selected
+* (hi_idle low). Every pulse of those bits takes about 0.8 pC of cascode gate
+* charge from the line, 8 uA at 10 MHz and 16 uA at the 35 ns minimum Set
+* low, which the 4-LSB feed alone cannot return, so a code-1023 train walked
+* vc_hi down by 0.4 V. Feed and self-cascode are seven copies of the pair
+* above at its density, so the line keeps its level and settles within the
+* 500 ns that a change of bits 6 to 9 is given. Off for codes below 64, so
+* the supply at code 8 does not carry it.
+xhion hi_on hi_idle avss avss sg13_lv_nmos w=0.5u l=0.13u
+xhiop hi_on hi_idle avdd avdd sg13_lv_pmos w=1u l=0.13u
+xfchs fchs vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=28
+xsfchs vc_hi hi_idle fchs avdd sg13_lv_pmos w=4u l=0.13u
+xvhts vc_hi vc_hi zc_hs avss sg13_lv_nmos w=0.15u l=0.5u m=7
+xvhbs zc_hs vc_hi zs_hs avss sg13_lv_nmos w=1.5u l=4.3u m=7
+xsvhs zs_hs hi_on avss avss sg13_lv_nmos w=16u l=0.13u
 
 * Boost help for the bits 6 to 9 lines. At wake vp_h cannot move until its
 * one-LSB replica runs, so every boost here hangs from vph_b, a boost copy of

@@ -1,6 +1,6 @@
 * Dertic steering logic and low-swing cascode gate drivers
 
-.subckt steer code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd vc_lo vc_hi gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 on6 on7 on8 on9 avdd avss
+.subckt steer code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 set stop pd vc_lo vc_hi gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 on6 on7 on8 on9 hi_idle avdd avss
 * enable: set high, stop low, pd low, two gates from set
 xmsbn stop_b stop avss avss sg13_lv_nmos w=0.5u l=0.13u
 xmsbp stop_b stop avdd avdd sg13_lv_pmos w=1u l=0.13u
@@ -42,6 +42,16 @@ xo9p1 off9 code9 avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo9p2 off9 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo9in on9 off9 avss avss sg13_lv_nmos w=0.5u l=0.13u
 xo9ip on9 off9 avdd avdd sg13_lv_pmos w=1u l=0.13u
+
+* hi_idle: none of bits 6 to 9 on, for the vc_hi line's strong half
+xidp1 hi_idle on6 idm1 avdd sg13_lv_pmos w=1u l=0.13u
+xidp2 idm1 on7 idm2 avdd sg13_lv_pmos w=1u l=0.13u
+xidp3 idm2 on8 idm3 avdd sg13_lv_pmos w=1u l=0.13u
+xidp4 idm3 on9 avdd avdd sg13_lv_pmos w=1u l=0.13u
+xidn6 hi_idle on6 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xidn7 hi_idle on7 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xidn8 hi_idle on8 avss avss sg13_lv_nmos w=0.5u l=0.13u
+xidn9 hi_idle on9 avss avss sg13_lv_nmos w=0.5u l=0.13u
 
 * Drivers scaled with the cascode gates from bit 3 up, so every bit
 * changes over at about the same time after set

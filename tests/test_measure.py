@@ -54,3 +54,26 @@ def test_empty_peak_window_fails():
     figures, output = run("peak_empty_window.sp")
     assert "peak_value" not in figures
     assert re.search(r"^error:", output, re.M)
+
+
+@pytest.mark.parametrize("order", ["a", "b"])
+def test_train_narrowest_widest_lowest(order):
+    figures, _ = run("train_known.sp")
+    assert figures[f"missing_{order}"] == 0
+    assert figures[f"narrowest_{order}"] == pytest.approx(1, abs=1e-6)
+    assert figures[f"widest_{order}"] == pytest.approx(3, abs=1e-6)
+    assert figures[f"lowest_{order}"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_train_counts_missing_pulse():
+    figures, _ = run("train_known.sp")
+    assert figures["missing_c"] == 1
+    assert figures["narrowest_c"] == pytest.approx(1, abs=1e-6)
+    assert figures["widest_c"] == pytest.approx(2, abs=1e-6)
+    assert figures["lowest_c"] == pytest.approx(1.15, abs=1e-3)
+
+
+def test_train_empty_peak_window_fails():
+    figures, output = run("train_known.sp")
+    assert figures["lowest_d"] < 0
+    assert re.search(r"^error:", output, re.M)

@@ -47,7 +47,7 @@ xbc7 code7 code_in dvdd 0 sg13g2_buf_2
 xbc8 code8 code_in dvdd 0 sg13g2_buf_2
 xbc9 code9 code_in dvdd 0 sg13g2_buf_2
 
-xbias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
+xbias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 avdd vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
 xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 0 0 0 0 0 dac
 xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
 + vc_lo 0 0 0 0 0 0 0 0 0 0 vc_lo vc_lo vc_lo vc_lo vc_lo 0 0 0 0 d0 avdd 0 cascodes

@@ -33,10 +33,10 @@ xbc7 code7 code_in dvdd 0 sg13g2_buf_2
 xbc8 code8 code_in dvdd 0 sg13g2_buf_2
 xbc9 code9 code_in dvdd 0 sg13g2_buf_2
 
-xbias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
+xbias iref pd boost trim0 trim1 trim2 trim3 trim4 trim5 hi_idle vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
 xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 on6 on7 on8 on9 0 dac
 xsteer 0 0 0 0 0 0 code6 code7 code8 code9 0 0 pd vc_lo vc_hi
-+ sn0 sn1 sn2 sn3 sn4 sn5 gn6 gn7 gn8 gn9 sd0 sd1 sd2 sd3 sd4 sd5 gd6 gd7 gd8 gd9 on6 on7 on8 on9 avdd 0 steer
++ sn0 sn1 sn2 sn3 sn4 sn5 gn6 gn7 gn8 gn9 sd0 sd1 sd2 sd3 sd4 sd5 gd6 gd7 gd8 gd9 on6 on7 on8 on9 hi_idle avdd 0 steer
 xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
 + vc_lo 0 0 0 0 0 gn6 gn7 gn8 gn9 0 vc_lo vc_lo vc_lo vc_lo vc_lo gd6 gd7 gd8 gd9 d0 dump 0 cascodes
 

@@ -18,10 +18,10 @@ xblow low low_in dvdd 0 sg13g2_buf_2
 vcode0 code0_in 0 dc {vdd}
 xbcode0 code0 code0_in dvdd 0 sg13g2_buf_2
 
-xbias iref low low low low low low low high vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
+xbias iref low low low low low low low high hi_idle vg_lo vc_lo vg_hi vc_hi vbp avdd 0 bias
 xdac vg_lo vg_hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 on6 on7 on8 on9 0 dac
 xsteer code0 low low low low low low low low low high low low vc_lo vc_hi
-+ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 on6 on7 on8 on9 avdd 0 steer
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 on6 on7 on8 on9 hi_idle avdd 0 steer
 xcascodes s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
 + gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 gd9 node avdd 0 cascodes
 xcmpload vbp avdd avdd avdd sg13_lv_pmos w=2u l=1u
