@@ -132,7 +132,12 @@ Ports
      - high for 250 ns at each wake and for 150 ns after every trim change
    * - set
      - in
-     - high discharges the node, low recharges it; at least 35 ns low
+     - High discharges the node and low recharges it. Set stays low for at
+       least 35 ns and high until the pulse has ended. Every row holds at
+       Set rates up to 10 MHz, the specification's repetition rate, for
+       any code whose pulse fits in the high time (code 8 and code 1023
+       are run in trains at 10 MHz, and code 1023 also at the 35 ns
+       minimum low time with 15 ns high)
    * - code[9:0]
      - in
      - width code, changed only while set is low
@@ -188,9 +193,14 @@ while set_in is low. Every output is registered except set.
    * - retrim
      - in
      - rising edge in run mode repeats the last two search steps
-   * - set_in, code_in[9:0]
+   * - set_in
      - in
-     - trigger and width code
+     - trigger, not locked to clk, reaching set through a gate, so its
+       timing is that of set
+   * - code_in[9:0]
+     - in
+     - width code, sampled on clk, so it must meet setup and hold to clk
+       and a host on another clock synchronises it first
    * - trim_in[5:0], trim_load
      - in
      - direct trim load for bring-up, in any mode, power-down included
@@ -295,6 +305,18 @@ below 500 ns, so the landed code-1 width is centred on 500 ns within half a
 step and one count. In the testbench each search lands on the trim nearest
 500 ns (499.0, 499.7 and 501.0 ns in its three tables).
 
+The search trims the code-1 width at the supply and temperature where it
+runs. The node swings over two thirds of avdd while the DAC current comes
+from the fixed iref, so after the search the width follows the supply, and
+temperature moves it too. With trim 32, where the search lands at tt,
+code 1 was 500.2 ns at 1.2 V and 27 C, 477.5 ns (4.6% short) at 1.08 V,
+523.2 ns (4.6% long) at 1.32 V, 492.3 ns (1.6% short) at -20 C and
+501.8 ns at 85 C (``signoff sim signoff/dertic.toml function --corner
+tt`` with ``--at`` on the supply or the temperature, extracted core, the
+rest on the schematic). Those moves are of the
+order of the code-1 width's 2.5%, so the host retrims, with the retrim
+input, after a change of the supply or the temperature.
+
 Run mode
 ~~~~~~~~
 
@@ -305,6 +327,14 @@ rising edge. Code 0 gives no pulse, because the gate also needs a nonzero
 code register. The code register loads code_in on every clock while the
 synchronised set_in is low, which stops it at most 10 ns after set_in rises.
 code_in must be stable from 20 ns before to 20 ns after set_in rises.
+
+code_in is a synchronous input. It is sampled on the rising edge of clk,
+and the flow times it as launched 1 ns after that edge, so it must meet
+setup and hold to clk. A host on another clock synchronises code_in to clk
+first. The code register and the change detector of bits 6 to 9 take
+code_in on the same edge, and a change that lands on that edge can reach
+the register while the detector misses it, which skips the 500 ns hold
+described below.
 
 We keep to the rule on bits 6 to 9 by holding ready low for 500 ns after
 any change of code bits 6 to 9 (and after any trim change). Because ready
