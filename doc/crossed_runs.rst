@@ -5,11 +5,18 @@ The locked corners pair slow devices with the low supply and wcs passives,
 and fast devices with the high supply and bcs passives. The specification's
 ranges also allow the other pairings, so each block's shortest bench was run
 once at eight crossings, outside CI, with ``make crossed``
-(``review/crossed.toml``, ``signoff sim`` with eight jobs, 11 minutes and
-about 85 CPU-minutes). The core ran on its extracted netlist, everything
-else on the schematic, with the circuits as committed alongside this file
-(the six-fold reference in the bias block, the 14-device steering bit and
-the set path's chain at l=0.2u).
+(``review/crossed.toml``, ``signoff sim`` with eight jobs). The core ran on
+its extracted netlist, everything else on the schematic.
+
+The last run (21 minutes and 158 CPU-minutes on 8 cores) took ``function``,
+``code1023`` and the block benches on the circuits committed alongside this
+file, with the second vc_hi self-cascode that bits 6 to 9 switch in.
+``code1`` and ``codes`` were not run again. Their columns below are from the
+run before (11 minutes and about 85 CPU-minutes), on circuits that differ
+only in that second self-cascode, which is off below code 64. Every figure
+of ``function`` and of the block benches came out the same in both runs but
+``steer_sweep``, whose bit 9 switches the second self-cascode in, and
+which moved by up to 0.07 points.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +129,48 @@ of these runs, not a confirmed cause. The case stays in
 crossings, on the circuits before the drivers of bits 6 to 9 and the
 steering bit changed, gave 7.16% there (trim 5).
 
+Code 1023
+---------
+
+``code1023`` runs the search, then fires code 1023 once, 20 times at
+10 MHz (Set 50 ns high) and 20 times at the 35 ns minimum Set low (15 ns
+high), with the code held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Narrowest to widest of 41 pulses (ns)
+     - Lowest peak
+   * - ss_hot_1v32
+     - 0.994 to 1.000
+     - 101.4%
+   * - ss_cold_1v32
+     - 0.974 to 0.976
+     - 101.7%
+   * - ff_hot_1v08
+     - 1.006 to 1.022
+     - 101.2%
+   * - ff_cold_1v08
+     - 1.038 to 1.054
+     - 101.6%
+   * - ss_cold_bcs
+     - 1.345 to 1.370
+     - 102.0%
+   * - ss_hot_bcs
+     - 1.322 to 1.337
+     - 101.7%
+   * - ff_hot_wcs
+     - 0.796 to 0.798
+     - 101.1%
+   * - ff_cold_wcs
+     - 0.789 to 0.791
+     - 101.3%
+
+Every pulse is present and within 0.3 to 1.5 ns at every crossing. The
+widest, 1.370 ns at ss_cold_bcs, is the last pulse of the 35 ns train, and
+the width grows by at most 25 ps along a train.
+
 Blocks
 ------
 
@@ -169,7 +218,7 @@ Blocks
      - 169 uA
      - 419 ps
    * - ss_cold_bcs
-     - 1.95%
+     - 1.93%
      - 0.001%
      - 259 ns
      - 272 ps
@@ -177,7 +226,7 @@ Blocks
      - 120 uA
      - 622 ps
    * - ss_hot_bcs
-     - 3.76%
+     - 3.69%
      - 0.003%
      - 274 ns
      - 209 ps
@@ -185,7 +234,7 @@ Blocks
      - 136 uA
      - 655 ps
    * - ff_hot_wcs
-     - 2.01%
+     - 2.05%
      - 0.076%
      - 165 ns
      - -62 ps
