@@ -133,11 +133,11 @@ Ports
    * - set
      - in
      - High discharges the node and low recharges it. Set stays low for at
-       least 35 ns and high until the pulse has ended. Every row holds at
-       Set rates up to 10 MHz, the specification's repetition rate, for
-       any code whose pulse fits in the high time (code 8 and code 1023
-       are run in trains at 10 MHz, and code 1023 also at the 35 ns
-       minimum low time with 15 ns high)
+       least 35 ns and high until the pulse has ended. It may repeat at up
+       to 10 MHz, the specification's repetition rate, with any code whose
+       pulse fits in the high time. Code 8 and code 1023 hold their rows
+       in trains at 10 MHz, and code 1023 also at the 35 ns minimum low
+       time with 15 ns high
    * - code[9:0]
      - in
      - width code, changed only while set is low

@@ -214,13 +214,12 @@ xvht vc_hi vc_hi zc_hi avss sg13_lv_nmos w=0.15u l=0.5u
 xvhb zc_hi vc_hi avss avss sg13_lv_nmos w=1.5u l=4.3u
 
 * Strong half of the vc_hi line, on while any of bits 6 to 9 is selected
-* (hi_idle low). Every pulse of those bits takes about 0.8 pC of cascode gate
+* (hi_idle low). Each pulse of those bits takes about 0.8 pC of cascode gate
 * charge from the line, 8 uA at 10 MHz and 16 uA at the 35 ns minimum Set
-* low, which the 4-LSB feed alone cannot return, so a code-1023 train walked
-* vc_hi down by 0.4 V. Feed and self-cascode are seven copies of the pair
-* above at its density, so the line keeps its level and settles within the
-* 500 ns that a change of bits 6 to 9 is given. Off for codes below 64, so
-* the supply at code 8 does not carry it.
+* low, more than the 4-LSB feed above returns. Seven copies of that pair at
+* its density keep the line's level, and the 500 ns hold after a change of
+* bits 6 to 9 covers the switch-over. It is off below code 64, so code 8
+* does not pay for it.
 xhion hi_on hi_idle avss avss sg13_lv_nmos w=0.5u l=0.13u
 xhiop hi_on hi_idle avdd avdd sg13_lv_pmos w=1u l=0.13u
 xfchs fchs vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=28

@@ -43,7 +43,7 @@ xo9p2 off9 pd_b avdd avdd sg13_lv_pmos w=1u l=0.13u
 xo9in on9 off9 avss avss sg13_lv_nmos w=0.5u l=0.13u
 xo9ip on9 off9 avdd avdd sg13_lv_pmos w=1u l=0.13u
 
-* hi_idle: none of bits 6 to 9 on, for the vc_hi line's strong half
+* none of bits 6 to 9 on (hi_idle), for the vc_hi line's strong half
 xidp1 hi_idle on6 idm1 avdd sg13_lv_pmos w=1u l=0.13u
 xidp2 idm1 on7 idm2 avdd sg13_lv_pmos w=1u l=0.13u
 xidp3 idm2 on8 idm3 avdd sg13_lv_pmos w=1u l=0.13u
