@@ -49,10 +49,10 @@ into one device each) with the other blocks on the schematic; signoff labels
 such a mixed run "schematic". The model's and the calibration rows come from
 the Python model with its parameters simulated at each corner, the logic's
 from Icarus, the cosimulation row from the logic in d_cosim with the
-generator on transistors, and the flow's from the stock OpenROAD flow. The whole `.ci/run`
-took 43.8 minutes wall and 262 CPU-minutes on 8 cores, with another CI run
-sharing the machine for its first 20 minutes, against the plan's 120 CPU-minutes
-(listed as `cpu_budget`). Both configurations ended `SIGNOFF OPEN`: every
+generator on transistors, and the flow's from the stock OpenROAD flow. The
+whole `.ci/run` of commit dcba7bd took 47.6 minutes wall and 336 CPU-minutes
+(`/usr/bin/time`, user and system) on 8 cores with nothing else running,
+against the plan's 120 CPU-minutes (listed as `cpu_budget`). Both configurations ended `SIGNOFF OPEN`: every
 item that fails is on `signoff/pending`. The margin is the distance from the
 worst figure to the limit, negative where the row is missed.
 
@@ -62,16 +62,16 @@ worst figure to the limit, negative where the row is missed.
 | function_corners: the same at every corner | at most 3% | 0.295% | 1.63%, ss_hot | 1.37% | met | extracted core |
 | code1_width: code-1 width after the trim search | 487.5 to 512.5 ns | 500.1 ns | 497.7 ns, ss_cold | 10.25 ns | met | extracted core |
 | codes_1_to_32: worst error of codes 1 to 32 after trim | at most 3% | 0.693% | 1.94%, ss_hot | 1.06% | met | extracted core |
-| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | 0.693% | 1.18%, tt sample 3 | 1.82% | met | extracted core |
-| code1023_width: code-1023 width at half supply | 0.3 to 1.5 ns | 1.01 ns | 1.31 ns, ss_cold | 0.193 ns | met | extracted core |
-| code1023_swing: code-1023 peak | at least 90% | 101.5% | 101.1%, ff_hot | 11.06% | met | extracted core |
+| codes_1_to_32_mismatch: the same, 10 mismatch samples at tt | at most 3% | 0.693% | 1.34%, tt sample 3 | 1.66% | met | extracted core |
+| code1023_width: narrowest and widest of 41 code-1023 pulses at half supply (once, 20 at 10 MHz, 20 at the 35 ns minimum Set low) | 0.3 to 1.5 ns | 1.002 to 1.008 ns | 1.310 ns, ss_cold | 0.190 ns | met | extracted core |
+| code1023_swing: lowest peak of those pulses | at least 90% | 101.5% | 101.1%, ff_hot | 11.06% | met | extracted core |
 | code8_repetition: spread of six code-8 widths at 10 MHz | at most 0.3% | 0.0187% | 0.149%, ss_hot | 0.151% | met | extracted core |
 | calibration_time: enable to calibration done, model with the logic | at most 8 us | 6.45 us | 7.04 us, ff_cold | 0.955 us | met | model and logic (Icarus) |
 | calibration_width: code-1 width error after calibration, model with the logic | at most 2.5% | 0.212% | 0.488%, ff_hot | 2.01% | met | model and logic (Icarus) |
 | calibration_cosim: code-1 width error after the final search steps, logic and transistors | at most 2.5% | 0.0222% | 0.451%, ss_cold | 2.05% | met | logic (d_cosim) and extracted core |
 | wake_first_pulse: first code-1 pulse 300 ns after wake | at most 2.5% | 0.0384% | 0.379%, ss_cold | 2.12% | met | extracted core |
 | supply_current: avdd plus iref, 10 MHz, code 8, trim 63 | at most 500 uA | 580.9 uA | 580.9 uA, tt | -80.88 uA | missed (pending) | extracted core |
-| powerdown_current: power-down at ff_hot | at most 2 uA |  | 1.32 uA, ff_hot | 0.677 uA | met | extracted core |
+| powerdown_current: power-down at ff_hot | at most 2 uA |  | 1.34 uA, ff_hot | 0.663 uA | met | extracted core |
 | model_agreement: model against transistors, code-8 width at trim 32 | at most 1.5% | 0.189% | 0.652%, ss_cold | 0.848% | met | model against extracted core |
 | logic_bench: failures of the logic testbench | at most 0 |  | 0, no corner | 0 | met | logic (Icarus) |
 | logic_reset: unknown outputs after reset | at most 0 |  | 0, no corner | 0 | met | logic (Icarus) |
@@ -85,12 +85,12 @@ The project's own rows, in the same run:
 
 | Row | Limit | Typical (tt) | Worst, at | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 206.5 ns | 274.7 ns, ss_hot | 225.3 ns | met | schematic |
-| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | 13.9% | 13.9%, tt | -10.9% | missed (pending) | extracted core |
-| wake_code1023: first code-1023 pulse 300 ns after wake | 0.3 to 1.5 ns | 1.01 ns | 1.33 ns, ss_cold | 0.168 ns | met | extracted core |
+| trim_step_settle: bit-0 current within 0.1% after a trim step with boost | at most 500 ns | 206.4 ns | 274.8 ns, ss_hot | 225.2 ns | met | schematic |
+| wake_code64: first code-64 pulse 300 ns after wake, against 500/64 ns | at most 3% | 14.7% | 14.7%, tt | -11.7% | missed (pending) | extracted core |
+| wake_code1023: first code-1023 pulse 300 ns after wake | 0.3 to 1.5 ns | 1.01 ns | 1.38 ns, ss_cold | 0.12 ns | met | extracted core |
 | idle_switch_leakage: node current with bits 1 to 9 unselected, against the LSB | at most 0.1% | 0.00871% | 0.0758%, ff_hot | 0.0242% | met | schematic |
 | output_low_after_pulse: output peak after each pulse up to the next rise of Set | at most 10% | 0.0114% | 0.0142%, ff_cold | 9.99% | met | extracted core |
-| steer_flat: bit current over the node sweep, bits 0, 5 and 9 | at most 0.1% | 1.84% | 3.76%, ss_hot | -3.66% | missed (pending) | schematic |
+| steer_flat: bit current over the node sweep, bits 0, 5 and 9 | at most 0.1% | 1.84% | 3.69%, ss_hot | -3.59% | missed (pending) | schematic |
 | core_net_delay_c32 (`signoff/core.toml`): comparator delay at 32 LSB less a 32nd of that at 1 LSB | -95 to 95 ps | 97 ps | 125 ps, ff_cold (-48 ps at ss_hot) | -30 ps | missed (pending) | extracted core |
 
 The drawn core (`signoff/core.toml`) passes DRC and LVS, and its planted
@@ -117,7 +117,7 @@ line is `SIGNOFF PASS` is signed off. Until every row is met, a whole run ends
 
 Other targets: `make tables` (gm/ID, gate capacitance and inverter delay
 tables from ngspice, in `build/tables/`), `make unit` (pytest on the
-benches' edge, width, count and peak scripts, the finger merge, the model
+benches' edge, width, count, peak and train summary scripts, the finger merge, the model
 and the flow's report parsing, with cases in `tests/cases/`), `make layout` (the drawn core, `build/layout/core.gds`, from
 `layout/core.py` with the kit's PCells), `make extracted` (Magic's netlist of
 the core through `signoff extract`, and the same with each group of parallel
