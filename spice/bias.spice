@@ -226,6 +226,7 @@ xfchs fchs vp_h avdd avdd sg13_lv_pmos w=4u l=2u m=28
 xsfchs vc_hi hi_idle fchs avdd sg13_lv_pmos w=4u l=0.13u
 xvhts vc_hi vc_hi zc_hs avss sg13_lv_nmos w=0.15u l=0.5u m=7
 xvhbs zc_hs vc_hi zs_hs avss sg13_lv_nmos w=1.5u l=4.3u m=7
+* wide, so its drop under the triode bottoms leaves the level unmoved
 xsvhs zs_hs hi_on avss avss sg13_lv_nmos w=16u l=0.13u
 
 * Boost help for the bits 6 to 9 lines. At wake vp_h cannot move until its
