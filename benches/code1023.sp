@@ -39,7 +39,7 @@ while train < 2
   while count < train_pulses
     let slot = 1 + train * train_pulses + count
     let widths[slot] = train_widths[count]
-    let rises[slot] = first_rise + count * period
+    let rises[slot] = train_rises[count]
     let highs[slot] = high_time
     let count = count + 1
   end
